@@ -1,0 +1,14 @@
+.subckt vco vdd vddo vss vtune b1 b0 outp outn
+* BLOCKS
+xcore tp tn ct vdd vss vco_core
+xvaractor tp tn vtune vss vco_varactor
+xbank tp tn b0 b1 vdd vss vco_bank
+xbuffer tp tn outp outn vddo vss vco_buffer
+xinductor tp tn ct vco_inductor
+
+* ESTIMATED INTERCONNECT
+* Tank routing between the drawn blocks and the inductor, 15 fF on each side
+cwiretp tp vss 15f
+cwiretn tn vss 15f
+cwirect ct vss 5f
+.ends vco

@@ -1,0 +1,266 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+set pi [expr {acos(-1)}]
+
+# RANDOM STEPS
+
+# A fixed generator keeps the committed cases identical from run to run.
+set seed 1
+proc random {} {
+    global seed
+    set seed [expr {($seed * 1103515245 + 12345) % 2147483648}]
+    expr {$seed / 2147483648.0}
+}
+
+# Time stamps from 0 to stop, coarse before fine_from and fine after, each step jittered by 40%.
+proc grid {stop fine_from fine coarse} {
+    set stamps [list 0]
+    set t 0.0
+    while 1 {
+        set step [expr {$t < $fine_from ? $coarse : $fine}]
+        set t [expr {$t + $step * (0.6 + 0.8 * [random])}]
+        if {$t >= $stop - 0.3 * $fine} {
+            break
+        }
+        set stamp [format %.6g $t]
+        if {$stamp > [lindex $stamps end]} {
+            lappend stamps $stamp
+        }
+    }
+    lappend stamps [format %.6g $stop]
+    return $stamps
+}
+
+# RECORDS
+
+# A signal is a command prefix that takes the time last and returns one value a column.
+# Values are computed at the printed time stamp, so the file holds an exact sample of the waveform.
+proc record {columns stamps signal} {
+    set lines [list [join [concat time $columns] " "]]
+    foreach stamp $stamps {
+        set values [lrange [{*}$signal [expr {double($stamp)}]] 0 [llength $columns]-1]
+        set row [list $stamp]
+        foreach name $columns value $values {
+            lappend row [format [expr {[string match i(* $name] ? "%.4e" : "%.5f"}] $value]
+        }
+        lappend lines [join $row " "]
+    }
+    return [join $lines \n]\n
+}
+
+proc write {folder file text} {
+    global cases
+    file mkdir [file join $cases $folder]
+    set handle [open [file join $cases $folder $file] w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# Tank nodes around a 0.6 V common mode, the plus node optionally offset.
+proc tank {theta plus_vpp minus_vpp {offset 0}} {
+    list [expr {0.6 + $offset + 0.5 * $plus_vpp * sin($theta)}] [expr {0.6 - 0.5 * $minus_vpp * sin($theta)}]
+}
+
+# BAD INPUTS
+
+# Six broken variants of one file, the rest of the folder left intact.
+proc broken_variants {bench files file good short_text stop} {
+    global cases
+    foreach variant {truncated_row truncated_window empty garbled missing_file missing_column} {
+        set folder ${bench}_$variant
+        file delete -force [file join $cases $folder]
+        foreach {name text} $files {
+            write $folder $name $text
+        }
+    }
+
+    set lines [split [string trimright $good \n] \n]
+    set last [lindex $lines end]
+    set cut [string range $last 0 [expr {[string length $last] / 2 - 1}]]
+    write ${bench}_truncated_row $file [join [lreplace $lines end end $cut] \n]
+
+    set kept {}
+    foreach line $lines {
+        set time [lindex $line 0]
+        if {[string is double -strict $time] && $time > $stop / 2} {
+            break
+        }
+        lappend kept $line
+    }
+    write ${bench}_truncated_window $file [join $kept \n]\n
+
+    write ${bench}_empty $file ""
+
+    set nearest 1
+    set distance Inf
+    for {set i 1} {$i < [llength $lines]} {incr i} {
+        set gap [expr {abs([lindex $lines $i 0] - 1.2e-9)}]
+        if {$gap < $distance} {
+            set distance $gap
+            set nearest $i
+        }
+    }
+    set row [lreplace [lindex $lines $nearest] 0 0 1.2e-9x]
+    write ${bench}_garbled $file [join [lreplace $lines $nearest $nearest [join $row " "]] \n]\n
+
+    file delete [file join $cases ${bench}_missing_file $file]
+
+    write ${bench}_missing_column $file $short_text
+}
+
+file delete -force $cases
+file mkdir $cases
+
+# OUTPUT
+# Tank at 1 Vpp differential, divider swing and buffer current per file.
+# The buffer ripple follows the tank phase, so a window that cuts a cycle biases a plain mean.
+set output_columns {v(tp) v(tn) v(outp) v(outn) i(vddo)}
+proc output_signal {omega offset divider_vpp sign buffer_ma t} {
+    set theta [expr {$omega * ($t - 8.1e-9)}]
+    concat [tank $theta 0.5 0.5 $offset] \
+        [tank [expr {$theta + 0.7}] [expr {0.5 * $divider_vpp}] [expr {0.5 * $divider_vpp}]] \
+        [expr {$sign * 1e-3 * $buffer_ma * (1 + 0.5 * sin($theta))}]
+}
+
+proc output_record {ghz divider_vpp buffer_ma {offset 0} {sign -1} {columns {}}} {
+    global pi output_columns
+    if {$columns eq {}} {
+        set columns $output_columns
+    }
+    set signal [list output_signal [expr {2 * $pi * $ghz * 1e9}] $offset $divider_vpp $sign $buffer_ma]
+    record $columns [grid 12e-9 7.5e-9 8e-12 100e-12] $signal
+}
+
+foreach {folder settings} {
+    output_tones {mid {5.123 0.400 1.0} low {2.5 0.300 0.8} high {4.875 0.500 1.2 0.2}}
+    output_swing_mid {mid {5.0 0.250 1.4} low {4.8 0.400 1.0} high {5.2 0.450 0.9}}
+    output_swing_high {mid {5.0 0.400 1.0} low {4.8 0.450 1.3} high {5.2 0.220 0.9}}
+    output_sinking {mid {5.0 0.400 1.0} low {4.8 0.400 1.0 0 1} high {5.2 0.400 1.0}}
+} {
+    dict for {setting arguments} $settings {
+        write $folder out_$setting.txt [output_record {*}$arguments]
+    }
+}
+
+set files {}
+foreach {setting arguments} {mid {5.0 0.400 1.0} low {4.8 0.400 1.0} high {5.2 0.400 1.0}} {
+    lappend files out_$setting.txt [output_record {*}$arguments]
+}
+broken_variants output $files out_mid.txt [lindex $files 1] \
+    [output_record 5.0 0.400 1.0 0 -1 {v(tp) v(tn) v(outp) v(outn)}] 12e-9
+
+# STARTUP
+# A 5 GHz differential sine under an envelope, plus node at 0.6 V + X/2 and minus node at 0.6 V - X/2.
+proc startup_signal {envelope t} {
+    global pi
+    set x [expr {[{*}$envelope $t] * sin(2 * $pi * 5e9 * $t)}]
+    list [expr {0.6 + 0.5 * $x}] [expr {0.6 - 0.5 * $x}]
+}
+
+proc startup_record {envelope {columns {v(tp) v(tn)}}} {
+    record $columns [grid 300e-9 0 50e-12 50e-12] [list startup_signal $envelope]
+}
+
+set rising {{tau t} {expr {0.9 * (1 - exp(-$t / $tau))}}}
+set squegging {t {expr {0.9 * (1 + 0.05 * sin(2 * acos(-1) * $t / 17e-9))}}}
+set seed_decay {t {expr {1e-3 * exp(-$t / 6e-9)}}}
+set flat {t {expr {0.0}}}
+set small {t {expr {0.025 * (1 - exp(-$t / 20e-9))}}}
+foreach {folder envelope} [list \
+    startup_slow [list apply $rising 43e-9] \
+    startup_fast [list apply $rising 2e-9] \
+    startup_squegging [list apply $squegging] \
+    startup_seed [list apply $seed_decay] \
+    startup_flat [list apply $flat] \
+    startup_small [list apply $small] \
+] {
+    write $folder startup.txt [startup_record $envelope]
+}
+
+set good [startup_record [list apply $rising 43e-9]]
+broken_variants startup [list startup.txt $good] startup.txt $good \
+    [startup_record [list apply $rising 43e-9] {v(tp)}] 300e-9
+
+# BANDS
+proc band_signal {omega t} {
+    tank [expr {$omega * ($t - 8.05e-9)}] 0.6 0.6
+}
+
+proc band_record {ghz {columns {v(tp) v(tn)}}} {
+    global pi
+    record $columns [grid 12e-9 7.5e-9 12e-12 100e-12] [list band_signal [expr {2 * $pi * $ghz * 1e9}]]
+}
+
+proc band_files {edges} {
+    set files {}
+    foreach code {0 1 2 3} {low high} $edges {
+        lappend files band_c${code}_lo.txt [band_record $low] band_c${code}_hi.txt [band_record $high]
+    }
+    return $files
+}
+
+foreach {folder edges} {
+    bands_example {4.70 4.95 4.85 5.10 5.00 5.25 5.15 5.40}
+    bands_least_first {4.70 4.95 4.90 5.20 5.05 5.30 5.20 5.50}
+    bands_least_last {4.60 4.90 4.80 5.05 4.925 5.225 5.175 5.425}
+    bands_out_of_order {4.85 5.10 4.70 4.95 5.00 5.25 5.15 5.40}
+    bands_not_rising {4.70 4.95 4.85 5.10 5.25 5.00 5.15 5.40}
+} {
+    foreach {file text} [band_files $edges] {
+        write $folder $file $text
+    }
+}
+
+set files [band_files {4.70 4.95 4.85 5.10 5.00 5.25 5.15 5.40}]
+broken_variants bands $files band_c0_lo.txt [lindex $files 1] [band_record 4.70 {v(tp)}] 12e-9
+
+# STEADY
+# Single-ended swings set apart so the imbalance is known, core ripple following the tank.
+proc steady_signal {plus_vpp minus_vpp sign core_ma t} {
+    global pi
+    set theta [expr {2 * $pi * 5e9 * ($t - 15.07e-9)}]
+    concat [tank $theta $plus_vpp $minus_vpp] [expr {$sign * 1e-3 * $core_ma * (1 + 0.5 * sin($theta))}]
+}
+
+proc steady_record {plus_vpp minus_vpp core_ma {sign -1} {columns {v(tp) v(tn) i(vdd)}}} {
+    record $columns [grid 20e-9 14.5e-9 8e-12 100e-12] [list steady_signal $plus_vpp $minus_vpp $sign $core_ma]
+}
+
+foreach {folder settings} {
+    steady_first_worse {c0_lo {0.6 0.5 2.5} c3_hi {0.7 0.7 2.0}}
+    steady_second_worse {c0_lo {0.7 0.7 2.0} c3_hi {0.5 0.6 2.5}}
+    steady_sinking {c0_lo {0.7 0.7 2.0} c3_hi {0.7 0.7 2.0 1}}
+} {
+    dict for {setting arguments} $settings {
+        write $folder steady_$setting.txt [steady_record {*}$arguments]
+    }
+}
+
+set files [list steady_c0_lo.txt [steady_record 0.7 0.7 2.0] steady_c3_hi.txt [steady_record 0.7 0.7 2.0]]
+broken_variants steady $files steady_c0_lo.txt [lindex $files 1] [steady_record 0.7 0.7 2.0 -1 {v(tp) v(tn)}] 20e-9
+
+# PUSHING
+foreach {folder low high} {
+    pushing_rising 5.000 5.020
+    pushing_swapped 5.020 5.000
+} {
+    write $folder push_lo.txt [band_record $low]
+    write $folder push_hi.txt [band_record $high]
+}
+
+set files [list push_lo.txt [band_record 5.000] push_hi.txt [band_record 5.020]]
+broken_variants pushing $files push_lo.txt [lindex $files 1] [band_record 5.000 {v(tp)}] 12e-9
+
+# READER
+write reader header_only.txt "time v(tp) v(tn)\n"
+write reader time_repeats.txt "time v(tp) v(tn)\n0 0.6 0.6\n1e-12 0.61 0.59\n1e-12 0.62 0.58\n"
+write reader not_a_number.txt "time v(tp) v(tn)\n0 0.6 0.6\n1e-12 nan 0.59\n"
+write reader extra_field.txt "time v(tp) v(tn)\n0 0.6 0.6\n1e-12 0.61 0.59 0.5\n2e-12 0.62 0.58\n"
+
+# README
+set handle [open [file join $cases README] w]
+puts $handle "The folders here are generated by tests/gen_cases.tcl and read by tests/run_tests.tcl.
+Each folder holds the files of one testbench in the ngspice wrdata format, synthetic sines on a jittered step.
+The reader folder holds small malformed files that only the reader is tested on.
+Run `tclsh tests/gen_cases.tcl` to write them again after a change to the generator."
+close $handle

@@ -1,0 +1,291 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+source [file join $root meas wave.tcl]
+
+# KNOWN MISSES
+set known_misses {}
+set handle [open [file join $root tests known_misses.txt]]
+foreach line [split [read $handle] \n] {
+    if {[string trim $line] ne ""} {
+        dict set known_misses [lindex [split $line \t] 0] [join [lrange [split $line \t] 1 end] \t]
+    }
+}
+close $handle
+
+# REPORTING
+set passed 0
+set failed {}
+proc report {name problem} {
+    if {$problem eq ""} {
+        puts "ok $name"
+        incr ::passed
+    } else {
+        puts "FAIL $name: $problem"
+        lappend ::failed $name
+    }
+}
+
+proc close_to {value expected tolerance} {
+    if {[string match *% $tolerance]} {
+        set limit [expr {abs($expected) * [string trimright $tolerance %] / 100}]
+    } else {
+        set limit $tolerance
+    }
+    expr {abs($value - $expected) <= $limit}
+}
+
+# POST SCRIPT RUNS
+
+# Run a post script once on a case folder, keeping exit code, stdout, stderr and the parsed figures.
+proc run {script folder} {
+    global root cases runs
+    set key $script/$folder
+    if {[info exists runs($key)]} {
+        return $runs($key)
+    }
+    close [file tempfile out_path]
+    close [file tempfile error_path]
+    set code 0
+    if {[catch {
+        exec [info nameofexecutable] [file join $root meas $script.tcl] [file join $cases $folder] \
+            > $out_path 2> $error_path
+    } message options]} {
+        lassign [dict get $options -errorcode] kind - status
+        set code [expr {$kind eq "CHILDSTATUS" ? $status : "none ($message)"}]
+    }
+    set out [string trimright [read [set channel [open $out_path]]] \n]
+    close $channel
+    set errors [string trim [read [set channel [open $error_path]]]]
+    close $channel
+    file delete $out_path $error_path
+
+    set figures {}
+    set stray {}
+    foreach line [split $out \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value] && [string is double -strict $value]} {
+            dict set figures $name $value
+        } elseif {$line ne ""} {
+            lappend stray $line
+        }
+    }
+    set runs($key) [dict create code $code stderr $errors figures $figures stray $stray stdout $out]
+}
+
+proc expect_figures {name script folder checks} {
+    set result [run $script $folder]
+    if {[dict get $result code] != 0} {
+        return [report $name "exit [dict get $result code]: [dict get $result stderr]"]
+    }
+    if {[dict get $result stderr] ne ""} {
+        return [report $name "stderr on success: [dict get $result stderr]"]
+    }
+    if {[llength [dict get $result stray]]} {
+        return [report $name "stdout line not a figure: [lindex [dict get $result stray] 0]"]
+    }
+    set figures [dict get $result figures]
+    foreach {figure expected tolerance} $checks {
+        if {![dict exists $figures $figure]} {
+            return [report $name "no figure $figure"]
+        }
+        set value [dict get $figures $figure]
+        if {![close_to $value $expected $tolerance]} {
+            return [report $name "$figure = $value, expected $expected within $tolerance"]
+        }
+    }
+    report $name ""
+}
+
+# The stated reason is a regular expression; with a group, its number is checked as well.
+proc expect_failure {name script folder reason {expected {}} {tolerance {}}} {
+    set result [run $script $folder]
+    set errors [dict get $result stderr]
+    if {[dict get $result code] != 1} {
+        return [report $name "exit [dict get $result code], expected 1"]
+    }
+    if {[dict get $result stdout] ne ""} {
+        return [report $name "stdout on failure: [lindex [split [dict get $result stdout] \n] 0]"]
+    }
+    if {![regexp -- $reason $errors -> number]} {
+        return [report $name "failed for another reason: $errors"]
+    }
+    if {$expected ne {} && ![close_to $number $expected $tolerance]} {
+        return [report $name "failed with $number, expected $expected within $tolerance: $errors"]
+    }
+    report $name ""
+}
+
+# LIBRARY RUNS
+
+proc expect_error {name reason body} {
+    if {![catch {uplevel #0 $body} message]} {
+        return [report $name "no error, returned $message"]
+    }
+    if {![regexp -- $reason $message]} {
+        return [report $name "failed for another reason: $message"]
+    }
+    report $name ""
+}
+
+proc expect_true {name body} {
+    if {[catch {uplevel #0 $body} problem]} {
+        set problem "error: $problem"
+    }
+    report $name $problem
+}
+
+# OUTPUT
+expect_figures output_frequency_5123 output output_tones {f_mid_ghz 5.123 0.05%}
+expect_figures output_frequency_2500 output output_tones {f_low_ghz 2.5 0.05%}
+expect_figures output_frequency_offset output output_tones {f_high_ghz 4.875 0.05%}
+expect_figures output_current_whole_cycles output output_tones {buffer_mid_ma 1.0 0.2% buffer_low_ma 0.8 0.2%}
+# The 4 ns window holds 19.5 cycles at 4.875 GHz and a plain mean over it reads 0.8% low.
+expect_figures output_current_cut_cycle output output_tones {buffer_high_ma 1.2 0.2%}
+expect_figures output_current_largest_high output output_tones {buffer_ma 1.2 0.2%}
+expect_figures output_current_largest_mid output output_swing_mid {buffer_ma 1.4 0.2%}
+expect_figures output_current_largest_low output output_swing_high {buffer_ma 1.3 0.2%}
+expect_figures output_swing_least_low output output_tones {div_swing_mvpp 300 0.5% div_swing_mid_mvpp 400 0.5%}
+expect_figures output_swing_least_mid output output_swing_mid {div_swing_mvpp 250 0.5%}
+expect_figures output_swing_least_high output output_swing_high {div_swing_mvpp 220 0.5%}
+expect_failure output_sinking_supply output output_sinking {out_low\.txt: i\(vddo\) averages .* sinks current}
+
+# STARTUP
+# The envelope is still 0.2% short of 0.9 V in the final window, so t90 is expected against
+# the window mean of the envelope rather than against 43 ns * ln 10.
+set tau 43e-9
+set final [expr {1.8 * (1 - $tau / 50e-9 * (exp(-250e-9 / $tau) - exp(-300e-9 / $tau)))}]
+set t90 [expr {-$tau * log(1 - 0.9 * $final / 1.8)}]
+expect_figures startup_slow_t90 startup startup_slow [list t90_ns [expr {$t90 * 1e9}] 1%]
+expect_figures startup_slow_final startup startup_slow [list final_mvpp [expr {$final * 1e3}] 0.2%]
+expect_figures startup_fast_t90 startup startup_fast [list t90_ns [expr {2 * log(10)}] 1% final_mvpp 1800 0.2%]
+expect_failure startup_squegging startup startup_squegging {envelope moves by ([0-9.]+)% of its mean} 10 10%
+expect_failure startup_seed startup startup_seed {final swing .*below the 600 mVpp floor}
+expect_failure startup_flat startup startup_flat {below the 600 mVpp floor, no whole cycle between 250 and 300 ns}
+expect_failure startup_small startup startup_small {final swing ([0-9.]+) mVpp is below the 600 mVpp floor} 50 1%
+# Cycles are cut from the edge onwards, so the two envelopes differ by their interpolation alone.
+expect_true startup_edge_offset {
+    set wave [read_wave [file join $cases startup_slow startup.txt]]
+    set time [dict get $wave time]
+    set tank [difference [dict get $wave v(tp)] [dict get $wave v(tn)]]
+    set late [dict get [startup $time $tank 1e-9 300e-9 250e-9 300e-9 0.6] t90]
+    set early [dict get [startup $time $tank 0 300e-9 250e-9 300e-9 0.6] t90]
+    expr {abs($early - $late - 1e-9) < 1e-12 ? "" : "edge at 0 gives [expr {($early - $late) * 1e9}] ns more"}
+}
+
+# BANDS
+expect_figures bands_example bands bands_example {
+    overlap_min_pct 40 0.2 f_min_ghz 4.70 0.05% f_max_ghz 5.40 0.05%
+    f_c0_lo_ghz 4.70 0.05% f_c0_hi_ghz 4.95 0.05% f_c1_lo_ghz 4.85 0.05% f_c1_hi_ghz 5.10 0.05%
+    f_c2_lo_ghz 5.00 0.05% f_c2_hi_ghz 5.25 0.05% f_c3_lo_ghz 5.15 0.05% f_c3_hi_ghz 5.40 0.05%
+}
+expect_figures bands_least_first bands bands_least_first {
+    overlap_min_pct 20 0.2 overlap_c0_c1_pct 20 0.2 overlap_c1_c2_pct 60 0.2 overlap_c2_c3_pct 40 0.2
+    f_min_ghz 4.70 0.05% f_max_ghz 5.50 0.05%
+}
+expect_figures bands_least_last bands bands_least_last {
+    overlap_min_pct 20 0.2 overlap_c0_c1_pct 40 0.2 overlap_c1_c2_pct 50 0.2 overlap_c2_c3_pct 20 0.2
+    f_min_ghz 4.60 0.05% f_max_ghz 5.425 0.05%
+}
+expect_failure bands_out_of_order bands bands_out_of_order {band bottoms not in rising order with the code: c0 at 4\.85 GHz, c1 at 4\.7 GHz}
+expect_failure bands_not_rising bands bands_not_rising {band c2 does not rise with VTUNE}
+
+# STEADY
+expect_figures steady_imbalance_plus_larger steady steady_first_worse {imbalance_c0_lo_pct 18.1818 0.05}
+expect_figures steady_imbalance_minus_larger steady steady_second_worse {imbalance_c3_hi_pct 18.1818 0.05}
+expect_figures steady_imbalance_equal steady steady_first_worse {imbalance_c3_hi_pct 0 0.05}
+expect_figures steady_first_worse steady steady_first_worse {
+    swing_mvpp 1100 0.2% core_ma 2.5 0.2% imbalance_pct 18.1818 0.05
+    swing_c3_hi_mvpp 1400 0.2% core_c3_hi_ma 2.0 0.2%
+}
+expect_figures steady_second_worse steady steady_second_worse {
+    swing_mvpp 1100 0.2% core_ma 2.5 0.2% imbalance_pct 18.1818 0.05
+    swing_c0_lo_mvpp 1400 0.2% core_c0_lo_ma 2.0 0.2%
+}
+expect_failure steady_sinking_supply steady steady_sinking {steady_c3_hi\.txt: i\(vdd\) averages .* sinks current}
+
+# PUSHING
+expect_figures pushing_rising pushing pushing_rising {mhz_per_v 200 1% f_lo_ghz 5.000 0.05% f_hi_ghz 5.020 0.05%}
+expect_figures pushing_swapped pushing pushing_swapped {mhz_per_v 200 1% f_lo_ghz 5.020 0.05% f_hi_ghz 5.000 0.05%}
+
+# BAD INPUTS
+foreach {script file column} {
+    output out_mid.txt i(vddo)
+    startup startup.txt v(tn)
+    bands band_c0_lo.txt v(tn)
+    steady steady_c0_lo.txt i(vdd)
+    pushing push_lo.txt v(tn)
+} {
+    set file [string map {. \\.} $file]
+    set column [string map {( \\( ) \\)} $column]
+    expect_failure ${script}_truncated_row $script ${script}_truncated_row \
+        "$file line \[0-9\]+: \[0-9\]+ fields, the header has \[0-9\]+ \\(truncated\\)"
+    expect_failure ${script}_truncated_window $script ${script}_truncated_window \
+        "$file: record ends at .* before the window end at .* \\(truncated\\)"
+    expect_failure ${script}_empty $script ${script}_empty "$file: empty file"
+    expect_failure ${script}_garbled $script ${script}_garbled "$file line \[0-9\]+: '1\\.2e-9x' is not a number"
+    expect_failure ${script}_missing_file $script ${script}_missing_file "$file: file not found"
+    expect_failure ${script}_missing_column $script ${script}_missing_column "$file: no column $column in the header"
+}
+
+# READER
+foreach {name reason} {
+    header_only {header but no rows}
+    time_repeats {line 4: time .* does not increase}
+    not_a_number {line 3: 'nan' is not a number}
+    extra_field {line 3: 4 fields, the header has 3$}
+} {
+    expect_error reader_$name $reason [list read_wave [file join $cases reader $name.txt]]
+}
+expect_error reader_window_start {starts at .* after the window start} \
+    [list read_wave [file join $cases pushing_rising push_lo.txt] {} {-1e-9 4e-9}]
+
+# LIBRARY
+set sine_time {}
+set sine {}
+for {set i 0} {$i <= 4000} {incr i} {
+    set t [expr {$i * 1e-12 + ($i % 2 ? 0.3e-12 : 0)}]
+    lappend sine_time $t
+    lappend sine [expr {sin(2 * acos(-1) * 1e9 * $t)}]
+}
+expect_true crossings_edges {
+    set problem ""
+    foreach {sense expected} {rising {1e-9 2e-9 3e-9} falling {0.5e-9 1.5e-9 2.5e-9 3.5e-9}} {
+        set found [crossings $sine_time $sine 0.2e-9 3.9e-9 $sense]
+        if {[llength $found] != [llength $expected]} {
+            set problem "$sense: [llength $found] crossings, expected [llength $expected]"
+            break
+        }
+        foreach a $found b $expected {
+            if {abs($a - $b) > 1e-15} {
+                set problem "$sense crossing at $a, expected $b"
+            }
+        }
+    }
+    set problem
+}
+expect_error frequency_too_few {3 rising crossings between 0.2 and 3.9 ns, at least 4} {
+    frequency $sine_time $sine 0.2e-9 3.9e-9
+}
+expect_true worst_both_orders {
+    set problem ""
+    foreach {helper values expected} {
+        least {first 1.0 second 2.0} {first 1.0}
+        least {first 2.0 second 1.0} {second 1.0}
+        largest {first 1.0 second 2.0} {second 2.0}
+        largest {first 2.0 second 1.0} {first 2.0}
+    } {
+        if {[$helper $values] ne $expected} {
+            set problem "$helper {$values} gives [$helper $values], expected $expected"
+        }
+    }
+    set problem
+}
+
+# SUMMARY
+set unexpected {}
+foreach name $failed {
+    if {![dict exists $known_misses $name]} {
+        lappend unexpected $name
+    }
+}
+puts "$passed passed, [llength $failed] failed"
+exit [expr {[llength $unexpected] > 0}]
