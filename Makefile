@@ -6,9 +6,19 @@ BUILD := $(ROOT)/build
 CORNERS := typical slow_cold slow_hot fast_cold fast_hot
 CHAR_DECKS := $(basename $(notdir $(wildcard benches/characterise/*.sp)))
 
-.PHONY: all characterise test clean
+.PHONY: all characterise test typical deps clean
 
 all: test
+
+deps:
+	bash .ci/deps.sh
+
+# MAIN COMMANDS
+test: deps
+	tclsh tests/ci.tcl
+
+typical: deps
+	signoff sim signoff/vco.toml output --corner typical --samples 0
 
 # DEVICE AND BLOCK SWEEPS
 # One ngspice a deck and corner, each in its own folder beside the kit's spiceinit.

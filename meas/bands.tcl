@@ -12,8 +12,8 @@ run_post {
     foreach code $codes {
         foreach end {lo hi} {
             set path [file join $folder band_c${code}_$end.txt]
-            set wave [read_wave $path {v(tp) v(tn)} $window]
-            set tank [difference [dict get $wave v(tp)] [dict get $wave v(tn)]]
+            set wave [read_wave $path {v(xvco.tp) v(xvco.tn)} $window]
+            set tank [difference [dict get $wave v(xvco.tp)] [dict get $wave v(xvco.tn)]]
             set ghz [about $path {expr {[frequency [dict get $wave time] $tank {*}$window] * 1e-9}}]
             set band($code,$end) $ghz
             dict set all c${code}_$end $ghz

@@ -3,14 +3,14 @@ source [file join [file dirname [info script]] wave.tcl]
 # RECORD
 set stop 12e-9 ;# transient stop time of the output testbench
 set window [list [expr {$stop - 4e-9}] $stop]
-set columns {v(tp) v(tn) v(outp) v(outn) i(vddo)}
+set columns {v(xvco.tp) v(xvco.tn) v(outp) v(outn) i(vddo)}
 
 proc measure {path} {
     global window columns
     set wave [read_wave $path $columns $window]
     about $path {
         set time [dict get $wave time]
-        set tank [difference [dict get $wave v(tp)] [dict get $wave v(tn)]]
+        set tank [difference [dict get $wave v(xvco.tp)] [dict get $wave v(xvco.tn)]]
         set divider [difference [dict get $wave v(outp)] [dict get $wave v(outn)]]
         set frequency [frequency $time $tank {*}$window]
 

@@ -10,8 +10,8 @@ run_post {
     set folder [bench_folder]
     foreach end {lo hi} {
         set path [file join $folder push_$end.txt]
-        set wave [read_wave $path {v(tp) v(tn)} $window]
-        set tank [difference [dict get $wave v(tp)] [dict get $wave v(tn)]]
+        set wave [read_wave $path {v(xvco.tp) v(xvco.tn)} $window]
+        set tank [difference [dict get $wave v(xvco.tp)] [dict get $wave v(xvco.tn)]]
         set hertz($end) [about $path {frequency [dict get $wave time] $tank {*}$window}]
     }
     figure mhz_per_v [expr {abs($hertz(hi) - $hertz(lo)) * 1e-6 / $step}]

@@ -9,9 +9,9 @@ set floor 0.6 ;# least differential swing that counts as started, Vpp
 # MEASUREMENT
 run_post {
     set path [file join [bench_folder] startup.txt]
-    set wave [read_wave $path {v(tp) v(tn)} $final_window]
+    set wave [read_wave $path {v(xvco.tp) v(xvco.tn)} $final_window]
     set result [about $path {
-        set tank [difference [dict get $wave v(tp)] [dict get $wave v(tn)]]
+        set tank [difference [dict get $wave v(xvco.tp)] [dict get $wave v(xvco.tn)]]
         startup [dict get $wave time] $tank $edge $stop {*}$final_window $floor
     }]
     figure t90_ns [expr {[dict get $result t90] * 1e9}]

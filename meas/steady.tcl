@@ -7,11 +7,11 @@ set settings {c0_lo c3_hi}
 
 proc measure {path} {
     global window
-    set wave [read_wave $path {v(tp) v(tn) i(vdd)} $window]
+    set wave [read_wave $path {v(xvco.tp) v(xvco.tn) i(vdd)} $window]
     about $path {
         set time [dict get $wave time]
-        set plus [dict get $wave v(tp)]
-        set minus [dict get $wave v(tn)]
+        set plus [dict get $wave v(xvco.tp)]
+        set minus [dict get $wave v(xvco.tn)]
         set tank [difference $plus $minus]
         set swing [pp $time $tank {*}$window]
         set current [expr {-[average_over_cycles $time [dict get $wave i(vdd)] $tank {*}$window]}]

@@ -114,7 +114,7 @@ file mkdir $cases
 # OUTPUT
 # Tank at 1 Vpp differential, divider swing and buffer current per file.
 # The buffer ripple follows the tank phase, so a window that cuts a cycle biases a plain mean.
-set output_columns {v(tp) v(tn) v(outp) v(outn) i(vddo)}
+set output_columns {v(xvco.tp) v(xvco.tn) v(outp) v(outn) i(vddo)}
 proc output_signal {omega offset divider_vpp sign buffer_ma t} {
     set theta [expr {$omega * ($t - 8.1e-9)}]
     concat [tank $theta 0.5 0.5 $offset] \
@@ -147,7 +147,7 @@ foreach {setting arguments} {mid {5.0 0.400 1.0} low {4.8 0.400 1.0} high {5.2 0
     lappend files out_$setting.txt [output_record {*}$arguments]
 }
 broken_variants output $files out_mid.txt [lindex $files 1] \
-    [output_record 5.0 0.400 1.0 0 -1 {v(tp) v(tn) v(outp) v(outn)}] 12e-9
+    [output_record 5.0 0.400 1.0 0 -1 {v(xvco.tp) v(xvco.tn) v(outp) v(outn)}] 12e-9
 
 # STARTUP
 # A 5 GHz differential sine under an envelope, plus node at 0.6 V + X/2 and minus node at 0.6 V - X/2.
@@ -157,7 +157,7 @@ proc startup_signal {envelope t} {
     list [expr {0.6 + 0.5 * $x}] [expr {0.6 - 0.5 * $x}]
 }
 
-proc startup_record {envelope {columns {v(tp) v(tn)}}} {
+proc startup_record {envelope {columns {v(xvco.tp) v(xvco.tn)}}} {
     record $columns [grid 300e-9 0 50e-12 50e-12] [list startup_signal $envelope]
 }
 
@@ -179,14 +179,14 @@ foreach {folder envelope} [list \
 
 set good [startup_record [list apply $rising 43e-9]]
 broken_variants startup [list startup.txt $good] startup.txt $good \
-    [startup_record [list apply $rising 43e-9] {v(tp)}] 300e-9
+    [startup_record [list apply $rising 43e-9] {v(xvco.tp)}] 300e-9
 
 # BANDS
 proc band_signal {omega t} {
     tank [expr {$omega * ($t - 8.05e-9)}] 0.6 0.6
 }
 
-proc band_record {ghz {columns {v(tp) v(tn)}}} {
+proc band_record {ghz {columns {v(xvco.tp) v(xvco.tn)}}} {
     global pi
     record $columns [grid 12e-9 7.5e-9 12e-12 100e-12] [list band_signal [expr {2 * $pi * $ghz * 1e9}]]
 }
@@ -212,7 +212,7 @@ foreach {folder edges} {
 }
 
 set files [band_files {4.70 4.95 4.85 5.10 5.00 5.25 5.15 5.40}]
-broken_variants bands $files band_c0_lo.txt [lindex $files 1] [band_record 4.70 {v(tp)}] 12e-9
+broken_variants bands $files band_c0_lo.txt [lindex $files 1] [band_record 4.70 {v(xvco.tp)}] 12e-9
 
 # STEADY
 # Single-ended swings set apart so the imbalance is known, core ripple following the tank.
@@ -222,7 +222,7 @@ proc steady_signal {plus_vpp minus_vpp sign core_ma t} {
     concat [tank $theta $plus_vpp $minus_vpp] [expr {$sign * 1e-3 * $core_ma * (1 + 0.5 * sin($theta))}]
 }
 
-proc steady_record {plus_vpp minus_vpp core_ma {sign -1} {columns {v(tp) v(tn) i(vdd)}}} {
+proc steady_record {plus_vpp minus_vpp core_ma {sign -1} {columns {v(xvco.tp) v(xvco.tn) i(vdd)}}} {
     record $columns [grid 20e-9 14.5e-9 8e-12 100e-12] [list steady_signal $plus_vpp $minus_vpp $sign $core_ma]
 }
 
@@ -237,7 +237,7 @@ foreach {folder settings} {
 }
 
 set files [list steady_c0_lo.txt [steady_record 0.7 0.7 2.0] steady_c3_hi.txt [steady_record 0.7 0.7 2.0]]
-broken_variants steady $files steady_c0_lo.txt [lindex $files 1] [steady_record 0.7 0.7 2.0 -1 {v(tp) v(tn)}] 20e-9
+broken_variants steady $files steady_c0_lo.txt [lindex $files 1] [steady_record 0.7 0.7 2.0 -1 {v(xvco.tp) v(xvco.tn)}] 20e-9
 
 # PUSHING
 foreach {folder low high} {
@@ -249,13 +249,13 @@ foreach {folder low high} {
 }
 
 set files [list push_lo.txt [band_record 5.000] push_hi.txt [band_record 5.020]]
-broken_variants pushing $files push_lo.txt [lindex $files 1] [band_record 5.000 {v(tp)}] 12e-9
+broken_variants pushing $files push_lo.txt [lindex $files 1] [band_record 5.000 {v(xvco.tp)}] 12e-9
 
 # READER
-write reader header_only.txt "time v(tp) v(tn)\n"
-write reader time_repeats.txt "time v(tp) v(tn)\n0 0.6 0.6\n1e-12 0.61 0.59\n1e-12 0.62 0.58\n"
-write reader not_a_number.txt "time v(tp) v(tn)\n0 0.6 0.6\n1e-12 nan 0.59\n"
-write reader extra_field.txt "time v(tp) v(tn)\n0 0.6 0.6\n1e-12 0.61 0.59 0.5\n2e-12 0.62 0.58\n"
+write reader header_only.txt "time v(xvco.tp) v(xvco.tn)\n"
+write reader time_repeats.txt "time v(xvco.tp) v(xvco.tn)\n0 0.6 0.6\n1e-12 0.61 0.59\n1e-12 0.62 0.58\n"
+write reader not_a_number.txt "time v(xvco.tp) v(xvco.tn)\n0 0.6 0.6\n1e-12 nan 0.59\n"
+write reader extra_field.txt "time v(xvco.tp) v(xvco.tn)\n0 0.6 0.6\n1e-12 0.61 0.59 0.5\n2e-12 0.62 0.58\n"
 
 # README
 set handle [open [file join $cases README] w]

@@ -165,7 +165,7 @@ expect_failure startup_small startup startup_small {final swing ([0-9.]+) mVpp i
 expect_true startup_edge_offset {
     set wave [read_wave [file join $cases startup_slow startup.txt]]
     set time [dict get $wave time]
-    set tank [difference [dict get $wave v(tp)] [dict get $wave v(tn)]]
+    set tank [difference [dict get $wave v(xvco.tp)] [dict get $wave v(xvco.tn)]]
     set late [dict get [startup $time $tank 1e-9 300e-9 250e-9 300e-9 0.6] t90]
     set early [dict get [startup $time $tank 0 300e-9 250e-9 300e-9 0.6] t90]
     expr {abs($early - $late - 1e-9) < 1e-12 ? "" : "edge at 0 gives [expr {($early - $late) * 1e9}] ns more"}
@@ -209,10 +209,10 @@ expect_figures pushing_swapped pushing pushing_swapped {mhz_per_v 200 1% f_lo_gh
 # BAD INPUTS
 foreach {script file column} {
     output out_mid.txt i(vddo)
-    startup startup.txt v(tn)
-    bands band_c0_lo.txt v(tn)
+    startup startup.txt v(xvco.tn)
+    bands band_c0_lo.txt v(xvco.tn)
     steady steady_c0_lo.txt i(vdd)
-    pushing push_lo.txt v(tn)
+    pushing push_lo.txt v(xvco.tn)
 } {
     set file [string map {. \\.} $file]
     set column [string map {( \\( ) \\)} $column]

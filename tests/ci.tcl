@@ -1,0 +1,48 @@
+# Runs the measurement tests, then every sign-off configuration, and closes with one count.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+set passed 0
+set failed 0
+
+# MEASUREMENT TESTS
+puts "== tclsh tests/run_tests.tcl"
+set status [catch {exec tclsh tests/run_tests.tcl 2>@stderr} output]
+puts $output
+if {![regexp -line {^(\d+) passed, (\d+) failed$} [lindex [split [string trim $output] \n] end] -> good bad]} {
+    puts "FAIL tests/run_tests.tcl printed no closing count"
+    incr failed
+} else {
+    incr passed $good
+    incr failed $bad
+    if {$status && $bad == 0} {
+        puts "FAIL tests/run_tests.tcl exited non-zero"
+        incr failed
+    }
+}
+
+# OPEN ITEMS
+puts "== signoff/pending"
+set handle [open signoff/pending]
+puts [string trimright [read $handle]]
+close $handle
+
+# SIGN-OFF
+set configurations [lsort [glob -nocomplain signoff/*.toml]]
+set configurations [lsearch -all -inline -not -regexp $configurations {(\.limits|/corners)\.toml$}]
+if {[llength $configurations] == 0} {
+    puts "FAIL no sign-off configuration in signoff/"
+    incr failed
+}
+foreach configuration $configurations {
+    puts "== signoff run $configuration"
+    if {[catch {exec signoff run $configuration >@stdout 2>@stderr}]} {
+        puts "FAIL signoff run $configuration"
+        incr failed
+    } else {
+        incr passed
+    }
+}
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
