@@ -1,22 +1,21 @@
 Output: mid-band frequency and the swing at the divider input
 .include $ROOT/cells/vco.spice
 .include $ROOT/benches/fixture.spice
-.param vt=0.55 code1=1 code0=0 dvdd=0
 
 * SUPPLIES
-vdd vdd_source 0 {vdd+dvdd}
+vdd vdd_source 0 {vdd}
 rdd vdd_source vdd_pin 0.2
-vddo vddo_source 0 {vddo+dvdd}
+vddo vddo_source 0 {vddo}
 rddo vddo_source vddo_pin 0.2
-vlogic logic 0 {vdd+dvdd}
+vlogic logic 0 {vdd}
 
 * CONTROLS
 * Band code through kit inverters, each fed the inverse of the bit it drives
-vb1 b1_drive 0 {(vdd+dvdd)*(1-code1)}
-vb0 b0_drive 0 {(vdd+dvdd)*(1-code0)}
+vb1 b1_drive 0 0
+vb0 b0_drive 0 {vdd}
 xinv1 b1 b1_drive logic 0 sg13g2_inv_1
 xinv0 b0 b0_drive logic 0 sg13g2_inv_1
-vtune tune_source 0 {vt}
+vtune tune_source 0 0.55
 xfilter tune_source vtune 0 tune_filter
 
 * VCO AND LOADS
@@ -33,28 +32,31 @@ xloadn outn 0 divider_input
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+let supply = @vdd[dc]
+let supply_out = @vddo[dc]
 
+* KIT VARICAP SUBSTRATE DIODE
+* Its card has a 0.1 V built-in potential, which ngspice's default temperature update drives
+* below zero above about 50 C and stops the run. The card's cta only acts with tlevc=1.
+foreach pair 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+  altermod xvco.xvaractor.xpair{$pair}:dsubw tlevc=1
+end
 * CODE 2 AT 0.55 V
-alterparam vt=0.55
-alterparam code1=1
-alterparam code0=0
-reset
+alter vb1 dc = 0
+alter vb0 dc = $&supply
+alter vtune dc = 0.55
 tran 2p 12n
 wrdata out_mid.txt v(xvco.tp) v(xvco.tn) v(outp) v(outn) i(vddo)
-
 * CODE 0 AT 0.1 V
-alterparam vt=0.1
-alterparam code1=0
-alterparam code0=0
-reset
+alter vb1 dc = $&supply
+alter vb0 dc = $&supply
+alter vtune dc = 0.1
 tran 2p 12n
 wrdata out_low.txt v(xvco.tp) v(xvco.tn) v(outp) v(outn) i(vddo)
-
 * CODE 3 AT 1.0 V
-alterparam vt=1.0
-alterparam code1=1
-alterparam code0=1
-reset
+alter vb1 dc = 0
+alter vb0 dc = 0
+alter vtune dc = 1.0
 tran 2p 12n
 wrdata out_high.txt v(xvco.tp) v(xvco.tn) v(outp) v(outn) i(vddo)
 .endc

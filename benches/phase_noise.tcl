@@ -34,6 +34,7 @@ proc value {log name} {
 }
 
 # TESTBENCH
+# The kit varicap's substrate diode takes tlevc=1 in both decks, as in the plain benches.
 set fixture [string map [list ROOT $root] {
 .include ROOT/cells/vco.spice
 .include ROOT/benches/fixture.spice
@@ -59,6 +60,9 @@ set header "* phase noise estimate\n.include $env(SIGNOFF_HEADER)\n.include $env
 set log [simulate $folder tank [string cat $header {
 .control
 set num_threads=1
+foreach pair 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+  altermod xvco.xvaractor.xpair{$pair}:dsubw tlevc=1
+end
 op
 let g_core = (@n.xvco.xcore.xmn1.nsg13_lv_nmos[gm] + @n.xvco.xcore.xmp1.nsg13_lv_pmos[gm]) / 2
 set g_core_value = $&g_core
@@ -86,6 +90,9 @@ set log [simulate $folder swing [string cat $header {
 .ic v(xvco.tp)={0.47*vdd+0.025} v(xvco.tn)={0.47*vdd-0.025}
 .control
 set num_threads=1
+foreach pair 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+  altermod xvco.xvaractor.xpair{$pair}:dsubw tlevc=1
+end
 save v(xvco.tp) v(xvco.tn)
 tran 2p 12n
 let vd = v(xvco.tp) - v(xvco.tn)

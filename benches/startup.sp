@@ -36,6 +36,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
+* KIT VARICAP SUBSTRATE DIODE
+* Its card has a 0.1 V built-in potential, which ngspice's default temperature update drives
+* below zero above about 50 C and stops the run. The card's cta only acts with tlevc=1.
+foreach pair 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+  altermod xvco.xvaractor.xpair{$pair}:dsubw tlevc=1
+end
+
 * SMALL-SIGNAL LOOP GAIN
 * Re(Y) of the whole tank at resonance is G_tank - G_core, and G_core = (gmn + gmp)/2
 op

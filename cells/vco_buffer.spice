@@ -1,8 +1,8 @@
 .subckt vco_buffer tp tn outp outn vddo vss
 * OPEN-DRAIN PAIR
-* Half the width of the core NMOS at its length, 5 x 5.5 um fingers; OUTP follows tp
-xmb1 outp tn sp vss sg13_lv_nmos w=27.5u l=0.25u ng=5 as=6.05p ad=6.05p ps=35.2u pd=35.2u
-xmb2 outn tp sn vss sg13_lv_nmos w=27.5u l=0.25u ng=5 as=6.05p ad=6.05p ps=35.2u pd=35.2u
+* Half the width of the core NMOS at its length, 5 x 5.25 um fingers; OUTP follows tp
+xmb1 outp tn sp vss sg13_lv_nmos w=26.25u l=0.25u ng=5 as=5.775p ad=5.775p ps=33.7u pd=33.7u
+xmb2 outn tp sn vss sg13_lv_nmos w=26.25u l=0.25u ng=5 as=5.775p ad=5.775p ps=33.7u pd=33.7u
 
 * SOURCE DEGENERATION
 * Half a square of rppd, about 140 ohm: the gates sit on ct, so without it the pair draws
