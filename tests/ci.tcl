@@ -8,6 +8,10 @@ set failed 0
 # MEASUREMENT TESTS
 puts "== tclsh tests/run_tests.tcl"
 set status [catch {exec tclsh tests/run_tests.tcl 2>@stderr} output]
+# exec appends its own line to the output when the child exits non-zero
+if {$status} {
+    regsub {\n?child process exited abnormally$} $output {} output
+}
 puts $output
 if {![regexp -line {^(\d+) passed, (\d+) failed$} [lindex [split [string trim $output] \n] end] -> good bad]} {
     puts "FAIL tests/run_tests.tcl printed no closing count"

@@ -104,6 +104,8 @@ proc broken_variants {bench files file good short_text stop} {
     write ${bench}_garbled $file [join [lreplace $lines $nearest $nearest [join $row " "]] \n]\n
 
     file delete [file join $cases ${bench}_missing_file $file]
+    # git keeps no empty folder, so a one-file bench keeps this note in place of its file
+    write ${bench}_missing_file MISSING "$file is left out on purpose: this case checks that its absence fails.\n"
 
     write ${bench}_missing_column $file $short_text
 }
