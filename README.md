@@ -125,7 +125,8 @@ make test       # measurement tests, then signoff run on every configuration in 
 `make test` ends with one line `N passed, N failed`, counting the known-answer tests and one
 item for each sign-off configuration. `make characterise` runs the device and block sweeps under
 `benches/characterise/` at every corner, outside CI. CI runs `bash .ci/run`, which calls
-`make test` and prints its own wall time: CI_WALL_TIME.
+`make test` and prints its own wall time: 8 min 46 s on 8 cores in the last clean-clone run of `.ci/run`
+(72 passed, 0 failed, SIGNOFF OPEN).
 
 ## Layout of the repository
 
