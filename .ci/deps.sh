@@ -11,7 +11,9 @@ if [ ${#missing[@]} -gt 0 ]; then
     apt-get update -q
     apt-get install -y -q "${missing[@]}"
 fi
-for tool in signoff ngspice tclsh make iverilog verilator; do
+for tool in signoff ngspice magic netgen klayout tclsh make iverilog verilator; do
     command -v "$tool" >/dev/null || { echo "missing tool: $tool" >&2; exit 1; }
 done
+PYTHON_EXE=${PYTHON_EXE:-/opt/eda/bin/python3}
+"$PYTHON_EXE" -c 'import klayout.db' 2>/dev/null || { echo "missing: \$PYTHON_EXE with the klayout module" >&2; exit 1; }
 [ -d "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" ] || { echo "missing kit: ihp-sg13g2 under ${PDK_ROOT:-/opt/pdk}" >&2; exit 1; }

@@ -14,3 +14,19 @@ cwire in vss 10f
 rfilter in out 5k
 cfilter out vss 20p
 .ends tune_filter
+
+* VCO HARNESS
+* Everything between the ideal sources and the VCO pins. The sources stay in each deck,
+* which alters them between runs.
+.subckt vco_harness vdd_source vddo_source b1_drive b0_drive tune_source vdd vddo b1 b0 vtune outp outn vss
+rdd vdd_source vdd 0.2
+rddo vddo_source vddo 0.2
+
+* Band code through kit inverters on the supply pin
+xinv1 b1 b1_drive vdd vss sg13g2_inv_1
+xinv0 b0 b0_drive vdd vss sg13g2_inv_1
+
+xfilter tune_source vtune vss tune_filter
+xloadp outp vss divider_input
+xloadn outn vss divider_input
+.ends vco_harness

@@ -2,62 +2,58 @@ Output: mid-band frequency and the swing at the divider input
 .include $ROOT/cells/vco.spice
 .include $ROOT/benches/fixture.spice
 
-* SUPPLIES
+* SOURCES
+* Each inverter input takes the inverse of its bit
 vdd vdd_source 0 {vdd}
-rdd vdd_source vdd_pin 0.2
 vddo vddo_source 0 {vddo}
-rddo vddo_source vddo_pin 0.2
-vlogic logic 0 {vdd}
-
-* CONTROLS
-* Band code through kit inverters, each fed the inverse of the bit it drives
 vb1 b1_drive 0 0
 vb0 b0_drive 0 {vdd}
-xinv1 b1 b1_drive logic 0 sg13g2_inv_1
-xinv0 b0 b0_drive logic 0 sg13g2_inv_1
 vtune tune_source 0 0.55
-xfilter tune_source vtune 0 tune_filter
 
-* VCO AND LOADS
+* VCO AND HARNESS
+xharness vdd_source vddo_source b1_drive b0_drive tune_source vdd_pin vddo_pin b1 b0 vtune outp outn 0 vco_harness
 xvco vdd_pin vddo_pin 0 vtune b1 b0 outp outn vco
-xloadp outp 0 divider_input
-xloadn outn 0 divider_input
 
-* Seed the tank with 50 mV differential about its common mode, so the run starts from a settled bias
-.ic v(xvco.tp)={0.47*vdd+0.025} v(xvco.tn)={0.47*vdd-0.025}
+* SEED
+* A differential kick right after the operating point, leaving the common mode where it settled
+iseed xvco.tn xvco.tp dc 0 pulse(0 400u 10p 10p 10p 100p 1)
 .options method=gear reltol=1e-4
-.save v(xvco.tp) v(xvco.tn) v(outp) v(outn) i(vddo)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set pairs = ( 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 )
+set gates = ( v(xvco.xcore.gate_n1) v(xvco.xcore.bias_n) v(xvco.xcore.gate_n2) v(xvco.xcore.gate_p1) v(xvco.xcore.bias_p) v(xvco.xcore.gate_p2) v(xvco.xvaractor.gate_p) v(xvco.xvaractor.gate_n) )
 let supply = @vdd[dc]
-let supply_out = @vddo[dc]
+save v(xvco.tp) v(xvco.tn) v(outp) v(outn) i(vddo) $gates
 
 * KIT VARICAP SUBSTRATE DIODE
 * Its card has a 0.1 V built-in potential, which ngspice's default temperature update drives
 * below zero above about 50 C and stops the run. The card's cta only acts with tlevc=1.
-foreach pair 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+foreach pair $pairs
   altermod xvco.xvaractor.xpair{$pair}:dsubw tlevc=1
 end
+
 * CODE 2 AT 0.55 V
 alter vb1 dc = 0
 alter vb0 dc = $&supply
 alter vtune dc = 0.55
-tran 2p 12n
-wrdata out_mid.txt v(xvco.tp) v(xvco.tn) v(outp) v(outn) i(vddo)
+tran 2p 60n
+wrdata out_mid.txt v(xvco.tp) v(xvco.tn) v(outp) v(outn) i(vddo) $gates
+
 * CODE 0 AT 0.1 V
 alter vb1 dc = $&supply
 alter vb0 dc = $&supply
 alter vtune dc = 0.1
-tran 2p 12n
-wrdata out_low.txt v(xvco.tp) v(xvco.tn) v(outp) v(outn) i(vddo)
+tran 2p 60n
+wrdata out_low.txt v(xvco.tp) v(xvco.tn) v(outp) v(outn) i(vddo) $gates
+
 * CODE 3 AT 1.0 V
 alter vb1 dc = 0
 alter vb0 dc = 0
 alter vtune dc = 1.0
-tran 2p 12n
-wrdata out_high.txt v(xvco.tp) v(xvco.tn) v(outp) v(outn) i(vddo)
+tran 2p 60n
+wrdata out_high.txt v(xvco.tp) v(xvco.tn) v(outp) v(outn) i(vddo) $gates
 .endc
 .end

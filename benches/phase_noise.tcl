@@ -7,72 +7,52 @@ set folder $env(SIGNOFF_DIR)
 set offset 1e6
 set inductance 2.0e-9
 
-proc fail {message} {
-    puts stderr "phase_noise: $message"
-    exit 1
-}
-
-proc simulate {folder name body} {
-    set deck [file join $folder $name.sp]
-    set handle [open $deck w]
-    puts $handle $body
-    close $handle
-    if {[catch {exec ngspice -b $deck > [file join $folder $name.log] 2>@1} message]} {
-        fail "ngspice failed on $name.sp: $message (see $name.log)"
-    }
-    set handle [open [file join $folder $name.log]]
-    set log [read $handle]
-    close $handle
-    return $log
-}
-
-proc value {log name} {
-    if {![regexp -line "^$name\\s*=\\s*(\\S+)" $log -> number] || ![string is double -strict $number]} {
-        fail "no number for $name in the ngspice log"
-    }
-    return $number
-}
+source [file join [file dirname [info script]] tank.tcl]
 
 # TESTBENCH
-# The kit varicap's substrate diode takes tlevc=1 in both decks, as in the plain benches.
+# Code 2 at 0.55 V, mid-band
 set fixture [string map [list ROOT $root] {
 .include ROOT/cells/vco.spice
 .include ROOT/benches/fixture.spice
 vdd vdd_source 0 {vdd}
-rdd vdd_source vdd_pin 0.2
 vddo vddo_source 0 {vddo}
-rddo vddo_source vddo_pin 0.2
-vlogic logic 0 {vdd}
-* Code 2 at 0.55 V, mid-band
-xinv1 b1 0 logic 0 sg13g2_inv_1
-xinv0 b0 logic logic 0 sg13g2_inv_1
+vb1 b1_drive 0 0
+vb0 b0_drive 0 {vdd}
 vtune tune_source 0 0.55
-xfilter tune_source vtune 0 tune_filter
+xharness vdd_source vddo_source b1_drive b0_drive tune_source vdd_pin vddo_pin b1 b0 vtune outp outn 0 vco_harness
 xvco vdd_pin vddo_pin 0 vtune b1 b0 outp outn vco
-xloadp outp 0 divider_input
-xloadn outn 0 divider_input
 iprobe xvco.tn xvco.tp dc 0 ac 1
 .options method=gear reltol=1e-4
 }]
 set header "* phase noise estimate\n.include $env(SIGNOFF_HEADER)\n.include $env(SIGNOFF_NETLIST)\n$fixture"
 
-# SMALL-SIGNAL TANK AND NOISE
-set log [simulate $folder tank [string cat $header {
+# The kit varicap's substrate diode takes tlevc=1 in both decks, as in the plain benches.
+set control {
 .control
 set num_threads=1
-foreach pair 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+set pairs = ( 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 )
+foreach pair $pairs
   altermod xvco.xvaractor.xpair{$pair}:dsubw tlevc=1
 end
+}
+
+# SMALL-SIGNAL TANK AND NOISE
+# The tank conductance is the whole circuit's Re(Y) with the pairs' own negative conductance taken off
+if {[catch {pair_conductance $env(SIGNOFF_NETLIST)} pairs]} {
+    fail $pairs
+}
+set log [simulate $folder tank [string map [list PAIRS_OP [lindex $pairs 0] PAIRS_AC [lindex $pairs 1]] [string cat $header $control {
 op
-let g_core = (@n.xvco.xcore.xmn1.nsg13_lv_nmos[gm] + @n.xvco.xcore.xmp1.nsg13_lv_pmos[gm]) / 2
-set g_core_value = $&g_core
+PAIRS_OP
 ac lin 801 3g 7g
+PAIRS_AC
 let y = 1 / (v(xvco.tp) - v(xvco.tn))
 let b = imag(y)
 let g = real(y)
 meas ac f_tank when b=0 cross=1
 meas ac g_total find g when b=0 cross=1
-let g_tank = $g_core_value + g_total
+meas ac g_core find g_pairs when b=0 cross=1
+let g_tank = g_core + g_total
 echo "tank_g = $&g_tank"
 noise v(xvco.tp, xvco.tn) iprobe lin 3 4.99g 5.01g
 setplot noise1
@@ -80,23 +60,20 @@ let density = inoise_spectrum[1]
 echo "noise_current = $&density"
 .endc
 .end
-}]]
+}]]]
 set f_tank [value $log f_tank]
 set g_tank [value $log tank_g]
 set noise_current [value $log noise_current]
 
 # AMPLITUDE
+# From the operating point with a differential kick, as in the steady bench, and over its window
 set log [simulate $folder swing [string cat $header {
-.ic v(xvco.tp)={0.47*vdd+0.025} v(xvco.tn)={0.47*vdd-0.025}
-.control
-set num_threads=1
-foreach pair 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-  altermod xvco.xvaractor.xpair{$pair}:dsubw tlevc=1
-end
+iseed xvco.tn xvco.tp dc 0 pulse(0 400u 10p 10p 10p 100p 1)
+} $control {
 save v(xvco.tp) v(xvco.tn)
-tran 2p 12n
+tran 2p 40n
 let vd = v(xvco.tp) - v(xvco.tn)
-meas tran swing pp vd from=8n to=12n
+meas tran swing pp vd from=35n to=40n
 .endc
 .end
 }]]

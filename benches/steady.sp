@@ -2,45 +2,40 @@ Steady oscillation: swing, core current and imbalance at both tuning extremes
 .include $ROOT/cells/vco.spice
 .include $ROOT/benches/fixture.spice
 
-* SUPPLIES
+* SOURCES
+* Each inverter input takes the inverse of its bit
 vdd vdd_source 0 {vdd}
-rdd vdd_source vdd_pin 0.2
 vddo vddo_source 0 {vddo}
-rddo vddo_source vddo_pin 0.2
-vlogic logic 0 {vdd}
-
-* CONTROLS
-* Band code through kit inverters, each fed the inverse of the bit it drives
 vb1 b1_drive 0 0
 vb0 b0_drive 0 {vdd}
-xinv1 b1 b1_drive logic 0 sg13g2_inv_1
-xinv0 b0 b0_drive logic 0 sg13g2_inv_1
 vtune tune_source 0 0.55
-xfilter tune_source vtune 0 tune_filter
 
-* VCO AND LOADS
+* VCO AND HARNESS
+xharness vdd_source vddo_source b1_drive b0_drive tune_source vdd_pin vddo_pin b1 b0 vtune outp outn 0 vco_harness
 xvco vdd_pin vddo_pin 0 vtune b1 b0 outp outn vco
-xloadp outp 0 divider_input
-xloadn outn 0 divider_input
 
-* Seed the tank with 50 mV differential about its common mode, so the run starts from a settled bias
-.ic v(xvco.tp)={0.47*vdd+0.025} v(xvco.tn)={0.47*vdd-0.025}
+* SEED
+* A differential kick right after the operating point, leaving the common mode where it settled
+iseed xvco.tn xvco.tp dc 0 pulse(0 400u 10p 10p 10p 100p 1)
 .options method=gear reltol=1e-4
 .save v(xvco.tp) v(xvco.tn) i(vdd) v(xvco.xcore.sn) v(xvco.xcore.sp) v(xvco.ct) v(vdd_pin)
++ v(xvco.xcore.gate_n1) v(xvco.xcore.gate_n2) v(xvco.xcore.gate_p1) v(xvco.xcore.gate_p2)
++ v(xvco.xcore.bias_n) v(xvco.xcore.bias_p)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set pairs = ( 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 )
 let supply = @vdd[dc]
-let supply_out = @vddo[dc]
 
 * KIT VARICAP SUBSTRATE DIODE
 * Its card has a 0.1 V built-in potential, which ngspice's default temperature update drives
 * below zero above about 50 C and stops the run. The card's cta only acts with tlevc=1.
-foreach pair 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+foreach pair $pairs
   altermod xvco.xvaractor.xpair{$pair}:dsubw tlevc=1
 end
+
 * CODE 0 AT 0.1 V
 alter vb1 dc = $&supply
 alter vb0 dc = $&supply
@@ -48,19 +43,51 @@ alter vtune dc = 0.1
 op
 let drop_n = 1000 * v(xvco.xcore.sn)
 let drop_p = 1000 * (v(vdd_pin) - v(xvco.xcore.sp))
-let vgs_n = 1000 * (v(xvco.ct) - v(xvco.xcore.sn))
-let vsg_p = 1000 * (v(xvco.xcore.sp) - v(xvco.ct))
+let vds_n = 1000 * (v(xvco.ct) - v(xvco.xcore.sn))
+let vsd_p = 1000 * (v(xvco.xcore.sp) - v(xvco.ct))
+let boost_n = 1000 * (v(xvco.xcore.bias_n) - v(xvco.ct))
+let boost_p = 1000 * (v(xvco.ct) - v(xvco.xcore.bias_p))
 echo "pseudo_drop_n_mv = $&drop_n"
 echo "pseudo_drop_p_mv = $&drop_p"
-echo "headroom_vgs_n_mv = $&vgs_n"
-echo "headroom_vsg_p_mv = $&vsg_p"
-tran 2p 20n
+echo "pair_vds_n_mv = $&vds_n"
+echo "pair_vsd_p_mv = $&vsd_p"
+echo "gate_boost_n_mv = $&boost_n"
+echo "gate_boost_p_mv = $&boost_p"
+tran 2p 40n
 wrdata steady_c0_lo.txt v(xvco.tp) v(xvco.tn) i(vdd)
+
 * CODE 3 AT 1.0 V
 alter vb1 dc = 0
 alter vb0 dc = 0
 alter vtune dc = 1.0
-tran 2p 20n
+tran 2p 40n
 wrdata steady_c3_hi.txt v(xvco.tp) v(xvco.tn) i(vdd)
+
+* OXIDE PEAK
+* Largest Vgs, Vgd and gate-to-body voltage of every core device over the last 5 ns. The pseudo-
+* resistances and replicas stay well below the pairs, whose coupled gates swing beyond the rails.
+let gn1 = abs(v(xvco.xcore.gate_n1))
+let gn2 = abs(v(xvco.xcore.gate_n2))
+let gp1 = abs(v(vdd_pin) - v(xvco.xcore.gate_p1))
+let gp2 = abs(v(vdd_pin) - v(xvco.xcore.gate_p2))
+let gdn1 = abs(v(xvco.xcore.gate_n1) - v(xvco.tp))
+let gdn2 = abs(v(xvco.xcore.gate_n2) - v(xvco.tn))
+let gdp1 = abs(v(xvco.xcore.gate_p1) - v(xvco.tp))
+let gdp2 = abs(v(xvco.xcore.gate_p2) - v(xvco.tn))
+let gsn = abs(v(xvco.xcore.gate_n1) - v(xvco.xcore.sn))
+let gsp = abs(v(xvco.xcore.sp) - v(xvco.xcore.gate_p1))
+let pseudo_n = abs(v(xvco.ct))
+let pseudo_p = abs(v(vdd_pin) - v(xvco.ct))
+let pseudo_nd = abs(v(xvco.ct) - v(xvco.xcore.sn))
+let pseudo_pd = abs(v(xvco.xcore.sp) - v(xvco.ct))
+let replica_n = abs(v(xvco.xcore.bias_n))
+let replica_p = abs(v(vdd_pin) - v(xvco.xcore.bias_p))
+let late = time ge 35n
+let peak = 0
+foreach stress gn1 gn2 gp1 gp2 gdn1 gdn2 gdp1 gdp2 gsn gsp pseudo_n pseudo_p pseudo_nd pseudo_pd replica_n replica_p
+  let stress_peak = vecmax($stress * late)
+  let peak = (peak + stress_peak + abs(peak - stress_peak)) / 2
+end
+echo "oxide_peak_v = $&peak"
 .endc
 .end

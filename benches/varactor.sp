@@ -14,13 +14,14 @@ xvaractor tp tn vtune 0 vco_varactor
 
 .control
 set num_threads=1
+set pairs = ( 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 )
 let omega = 2*pi*5e9
 
 * Fundamental of the current over ten whole cycles after 10 ns, when the gates are
 * within 2 mV of their bias
 foreach mv 100 1000
   alter vtune dc = $mv/1000
-  foreach pair 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+  foreach pair $pairs
     altermod xvaractor.xpair{$pair}:dsubw tlevc=1
   end
   tran 1p 12n 10n 1p

@@ -1,11 +1,11 @@
 Design notes
 ============
 
-These notes record how the first transistor-level cut of the VCO was sized, what it achieves
-and where it falls short. Every figure is from the schematic with junction areas and the
-estimated wire loads, and names the run that made it. ``sim BENCH CORNER`` below is short for
-``signoff sim signoff/vco.toml BENCH --corner CORNER --samples 0``, and ``characterise`` for
-``make characterise``, whose logs are ``build/characterise/CORNER/DECK.log``.
+These notes record how the VCO was sized, what it reaches and where it falls short. Figures name
+the run that made them. ``sim BENCH CORNER`` is ``signoff sim signoff/vco.toml BENCH --corner
+CORNER --samples 0``, which simulates the drawn core, varactor and bank from their extraction, and
+``sim BENCH CORNER --schematic`` simulates every block from its schematic. ``sim ... --samples 30``
+is the mismatch set of that corner.
 
 Changes from the published design
 ---------------------------------
@@ -13,162 +13,266 @@ Changes from the published design
 The core follows the low-power VCO of the reference design (Zhou et al., "A low power low phase
 noise LC voltage-controlled oscillator", section 2): a complementary cross-coupled pair with
 double pseudo-resistances in series with both pairs, their gates on the centre tap of the
-inductor. We changed two things.
+inductor. We changed three things.
 
 - No adaptive body bias. The published core used it at 1.5 V to hold the thresholds across
-  process. Here the bodies sit on their rails, so the headroom at slow silicon must come from the
-  device lengths, the pair widths and pseudo-resistances that give up most of their drop.
-- 1.2 V sg13_lv devices on a 1.08 to 1.32 V supply instead of 1.5 V. The stack of one NMOS and
-  one PMOS gate-source voltage plus both pseudo-resistance drops must fit in 1.08 V at ss and
-  -40 C.
+  process. Here the bodies sit on their rails.
+- 1.2 V sg13_lv devices on a 1.08 to 1.32 V supply.
+- The pairs are AC-coupled. Each gate is driven from the opposite tank node through a
+  cap_cmim and biased through rppd from a diode-connected replica of its pair. This gives the
+  pairs the gate drive that the body bias gave in the published design. The pseudo-resistance
+  gates stay on the centre tap.
 
-Device choice and headroom
---------------------------
+Why the pairs are AC-coupled
+----------------------------
 
-The sweep ``benches/characterise/mos_sweep.sp`` (``characterise``, corners typical and
-slow_cold) takes each device diode-connected at 5, 10 and 20 uA/um against length. At 5 uA/um,
-about the density that the pairs run at on slow silicon:
+The first cut coupled the pairs at DC, so one NMOS and one PMOS gate-source voltage had to fit
+in the supply together with both pseudo-resistance drops. At ss, 1.08 V, -40 C the pairs then ran
+below threshold and needed 52.5 and 105 um to start. The core was about 300 fF of the 500 fF
+tank, the bands moved by +4.6% and -3.8% across the corners and the supply pushing was
+1002 MHz/V. The first cut's record of that is in the git history of these notes.
 
-========  ============  ============  ============  ============
-Length    Vgs NMOS      Vsg PMOS      Vgs NMOS      Vsg PMOS
-          slow_cold     slow_cold     typical       typical
-========  ============  ============  ============  ============
-0.13 um   550 mV        613 mV        460 mV        516 mV
-0.25 um   468 mV        619 mV        384 mV        555 mV
-========  ============  ============  ============  ============
+With AC coupling the pairs' gate bias no longer shares the stack. The pairs are 26 um (NMOS,
+0.2 um) and 40 um (PMOS, 0.13 um), and the core adds 97 fF to the tank (``sim core_share typical
+--schematic``).
 
-The halo implant lowers the NMOS threshold by about 90 mV from 0.13 to 0.25 um, while the PMOS
-is lowest at the shortest length. The NMOS pair therefore takes 0.25 um and the PMOS pair
-0.13 um. The NMOS pseudo-resistances take 0.5 um, where the NMOS threshold is lowest (340 mV at
-slow_cold), so that they need little width for a small drop.
+Core bias
+---------
 
-The kit's PMOS model loses current steeply once a single finger is wider than about 15 um (at
-30 um a finger it carries a fifteenth of the current per micron of a 10 um finger), so every
-PMOS is drawn in 5 um fingers and every NMOS in fingers of 5 to 11 um.
+Each pair mirrors a diode-connected replica a thirtieth of its width. The replica is fed
+through rppd from the other rail, so its gate voltage sits one threshold and a small overdrive
+from its rail. The pair gate bias therefore tracks the threshold across process and temperature.
+It lies well beyond ct on slow silicon, where start-up needs the drive, and close to ct at the
+fast corners, where the oxide limit binds. It has no loop of its own, so it needs no start-up
+circuit. The start-up rows at the slow corners run it from the supply edge with every coupling
+capacitor uncharged.
 
-The headroom at slow, 1.08 V, -40 C is taken from the operating point of the whole VCO in code
-0 at 0.1 V (``sim steady slow_cold``):
+Gate drive beyond ct at the operating point, code 0 at 0.1 V (``sim steady CORNER --schematic``):
+
+==========  ==============  ==============
+Corner      NMOS gates      PMOS gates
+==========  ==============  ==============
+slow_cold   242 mV          110 mV
+slow_hot    220 mV          72 mV
+typical     172 mV          8 mV
+fast_cold   118 mV          -57 mV
+fast_hot    61 mV           -50 mV
+==========  ==============  ==============
+
+Headroom at slow, 1.08 V, -40 C
+-------------------------------
+
+From the operating point of the whole VCO in code 0 at 0.1 V (``sim steady slow_cold
+--schematic``):
 
 =============================  ============  ==========
 Element                        Budget        As built
 =============================  ============  ==========
-Vsd of Mp3, Mp4                at most 40    30 mV
-Vsg of Mp1, Mp2                from sweep    565 mV
-Vgs of Mn1, Mn2                from sweep    455 mV
-Vds of Mn3, Mn4                at most 40    31 mV
-Sum                            1080 mV       1081 mV
+Vsd of Mp3, Mp4                at most 60    47 mV
+Vsd of Mp1, Mp2                              592 mV
+Vds of Mn1, Mn2                              387 mV
+Vds of Mn3, Mn4                at most 60    53 mV
+Sum                            1080 mV       1080 mV
 =============================  ============  ==========
 
-The pairs then run near 4 uA/um. The small-signal loop gain at start-up, printed by the
-start-up bench from the operating point and an .ac run of the whole tank, is 2.31 at slow_cold
-(``sim startup slow_cold``) and 1.78 at slow_hot (``sim startup slow_hot``), against the 2.5 of
-the plan. Start-up still takes 6.6 and 6.8 ns there.
+The NMOS pair's gates sit 242 mV above ct with 168 mV of overdrive, the PMOS pair's 110 mV below
+it with 176 mV, both read from the operating point of the scratch run behind these sizes (Vth
+461 and 526 mV). Both pairs are saturated at the swing's centre.
 
-Pseudo-resistance drop
-----------------------
+The pseudo-resistances are 2 x 180 um at 0.5 um (NMOS) and 2 x 210 um at 0.25 um (PMOS). Each is
+drawn as two equal devices so that one sits on each side of its pair in the layout. Their drops
+are 39 and 46 mV at typical.
 
-The plan asks for at least 150 mV on each pseudo-resistance at typical, so that the drop holds
-the typical current down. With these thresholds that drop cannot be had together with a start-up
-margin at the slow corners, because the pseudo-resistances track the pairs' thresholds and keep
-roughly the same share of the stack at every corner. A DC sweep of the core alone (pairs of
-40 and 80 um, pseudo-resistances scaled by a ratio r of the pair width) showed the trade:
+The pseudo-resistances' action on an imbalance was compared at typical, 30 samples each, with
+their gates on ct and with their gates on a fixed 0.4825 V, ct's DC value (the second run on a
+scratch copy of the core with an ideal source, outside the project):
 
-======  ==================  ========================  =====================
-r       drops, typical      loop gain, slow_cold      typical current
-======  ==================  ========================  =====================
-0.25    132 / 175 mV        0.72                      0.39 mA
-1       68 / 104 mV         1.51                      1.14 mA
-3       31 / 52 mV          2.11                      1.94 mA
-======  ==================  ========================  =====================
+===========================  ===========================  ===========================
+Figure, 30 samples           Gates on ct                  Gates on a fixed 0.4825 V
+===========================  ===========================  ===========================
+Worst amplitude imbalance    0.276% (sample 18)           0.175% (sample 20)
+Spread of Vds of Mn1, Mn2    405 to 481 mV                297 to 587 mV
+===========================  ===========================  ===========================
 
-We kept the start-up margin. The drops are 78 mV on each side at typical (``sim steady
-typical``), and the core draws 1.92 mA there, inside the 3.0 mA limit. The 150 mV target of the
-plan is not met and is listed in signoff/pending.
+The imbalance is far inside the 5% limit either way, and the sample-to-sample differences come
+from the coupling and bank capacitors rather than from the bias. What the centre tap does here
+is hold the tank common mode: with the gates on a fixed voltage the pairs' drain voltages spread
+three times as far across the samples. The runs were ``sim steady typical --samples 30
+--schematic`` on the project and on the scratch copy.
 
-Tank
-----
+Start-up margin
+---------------
 
-The inductor model ``cells/vco_inductor.spice`` gives 2.02 nH and Q = 10.0 at 5 GHz and 27 C in
-an .ac run of the block alone. Its series resistance follows the TopMetal2 temperature
-coefficient.
+The plan asks for a small-signal loop gain of 2.5 in code 0 at 0.1 V at both slow corners. The
+bench ``loop_gain`` takes the pairs' negative conductance from each device's gm and its AC gate
+and source voltages, and the rest of the tank from Re(Y) of the whole circuit:
 
-The varactor and bank were characterised alone by ``benches/characterise/varactor_cv.sp`` and
-``benches/characterise/bank_cap.sp`` (``characterise``, typical, slow_cold, fast_hot) with a
-differential 5 GHz drive, the capacitance taken as the fundamental of the current over ten whole
-cycles. The signoff bench ``varactor`` repeats the span at every corner.
+===========  ==========  =============  =============
+Corner       Loop gain   G_core         G_tank
+===========  ==========  =============  =============
+slow_cold    2.33        4.57 mS        1.96 mS
+slow_hot     1.47        4.11 mS        2.80 mS
+typical      2.38        5.86 mS        2.46 mS
+===========  ==========  =============  =============
 
-- The varactor is 16 sg13_hv_svaricap pairs (0.5 x 9.74 um) behind two 3.76 pF cap_cmim. As the
-  tank sees it at 1.2 Vpp it runs from 150.1 fF at 0.1 V to 98.3 fF at 1.0 V, a span of
-  51.9 fF (``sim varactor typical``). The bare devices give 61 fF, so coupling and averaging
-  over the swing take 15%. Its loss is above 14.9 kohm differential at every point.
-- The bank LSB cell is two 78 fF cap_cmim with a 34.6 um switch between them, a 30.2 fF step at
-  1.2 Vpp, 0.58 of the varactor span. The MSB is two LSB cells. The bank is 118.1 fF in code 0
-  and 27.6 fF in code 3, and its loss is 12.2 kohm in code 0 (``characterise``, bank_cap,
-  typical).
+(``sim loop_gain CORNER --schematic``, at 4.8 GHz.) At slow_hot the inductor alone is 2.2 mS at
+4.7 GHz and 85 C, and 2.5 would need about 7 mS from the pairs, or about twice the current.
+The extracted tank runs lower in frequency, where the inductor's parallel resistance falls, and
+the loop gain there is lower again (see the README). The oscillator still starts in 28 ns at
+slow_hot and 15 ns at slow_cold from the supply edge (``sim startup CORNER --schematic``), and
+every sample of the slow_cold set starts within 15.5 ns (``sim startup slow_cold --samples 30
+--schematic``). The plan's 2.5 stays listed as unmet.
 
-The whole tank, from the frequencies of ``sim bands typical`` and the 2.02 nH, is 580 fF in code
-0 at 0.1 V and 452 fF in code 3 at 1.0 V:
+Bias time constants
+-------------------
 
-================================================  ===========
-Part of the differential tank at typical          Capacitance
-================================================  ===========
-Varactor, 0.1 to 1.0 V, 1.2 Vpp                   150 to 98 fF
-Bank, code 0 to code 3                            118 to 28 fF
-Fixed part (core, buffer, inductor, wiring)       312 to 326 fF
-================================================  ===========
+Every AC-coupled node on the tank returns to its bias through rppd. The time constants below are
+computed from the element values, with rppd 1.11 and cap_cmim 1.10 times typical at slow_hot, the
+effective gate capacitance from the gate swing of a typical run (67 fF behind 340 fF, a coupling
+ratio of 0.835), and the replica node resistance from its gm at the operating point.
 
-The fixed part is over the 270 fF of the plan and well over the 200 fF that the span check
-allows for a 44 fF span, because the pair widths were chosen for start-up at slow silicon. The
-larger span of the varactor and the 30 fF LSB make up for it at typical, where the bands cover
-4.654 to 5.309 GHz with 41% overlap (``sim bands typical``).
+=======================================  ==============================  =========  ==========
+Node                                     Devices                         typical    slow_hot
+=======================================  ==============================  =========  ==========
+Varactor gates                           3.39 kohm, 1.84 pF + 0.37 pF    7.5 ns     9.0 ns
+Core gates, differential                 9.8 kohm, 340 fF + 67 fF        4.0 ns     4.8 ns
+Core gates, common mode with replica     9.8 kohm + 2 x 2.9 kohm         6.3 ns     8.1 ns
+=======================================  ==============================  =========  ==========
 
-Results now
------------
+The varactor gates and the differential mode of the core gates meet the plan's 10 ns and 5 ns.
+The common mode of the core gates sees the replica's own 2.9 kohm (3.7 kohm at slow_hot) as
+well, and misses 5 ns. Lowering it would need about four times the replica current, or a
+coupling ratio under the plan's five. The start-up rows, which that budget protects, pass at both
+slow corners, and the miss is listed.
 
-The table of rows is in the README, from the CI run of ``signoff run signoff/vco.toml``.
+In the frequency benches the whole-period average across the varactor bias resistors decays with
+about 11 ns, because the tank common mode itself settles at that pace as the swing grows. The
+runs are 60 ns and the window opens at 52 ns, where the worst average is 0.43 mV against the 2 mV
+limit (``sim bands slow_hot --schematic``).
+
+Tank and bands
+--------------
+
+The inductor model ``cells/vco_inductor.spice`` gives 2.02 nH and Q = 10.0 at 5 GHz and 27 C. The
+varactor is 26 sg13_hv_svaricap pairs (0.5 x 9.74 um) behind two 1.84 pF cap_cmim. As the tank
+sees it at 1.2 Vpp it runs from 203.9 fF at 0.1 V to 139.7 fF at 1.0 V, a 64.2 fF span (``sim
+varactor typical --schematic``). The bank's LSB cell is two 98 fF cap_cmim with a 43.85 um switch
+between them, a 38.5 fF step at 2 Vpp, and the MSB is two LSB cells. A fixed cap_cmim across the
+tank places the bands.
+
+We sized the varactor and the bank from the plan's two equations. The span and three LSB steps
+must reach the 166 fF between 585 and 419 fF, and the LSB stays at 0.6 of the span, so the
+overlap is about 40% at typical. On the schematic with a 123 fF fixed capacitor the bands met
+every corner:
+
+===========  =======================  =========
+Corner       Bands                    Overlap
+===========  =======================  =========
+typical      4.575 to 5.448 GHz       40.4%
+slow_cold    4.496 to 5.394 GHz       35.4%
+slow_hot     4.498 to 5.403 GHz       31.5%
+fast_cold    4.644 to 5.483 GHz       49.2%
+fast_hot     4.669 to 5.515 GHz       46.0%
+===========  =======================  =========
+
+(``sim bands CORNER --schematic`` with that capacitor.) The drawn core, varactor and bank then
+added about 75 fF: 70 fF in code 0 at 0.1 V and 82 fF in code 3 at 1.0 V, from the tank wiring
+(36 fF on each tank node in the core, 9 fF in the varactor, 11 fF in the bank) and from the bank's
+off state, whose switch fingers couple the plates. The fixed capacitor was cut to 55 fF, which
+puts the drawn VCO's code 2 at 0.55 V at 5.050 GHz and its bands at 4.598 to 5.358 GHz at typical
+(``sim output typical``). The schematic alone now runs about 7% high. The figures of record are
+the drawn ones in the README.
+
+Supply pushing
+--------------
+
+Pushing at mid-band is 129.5 MHz/V on the schematic (``sim pushing typical --schematic``), with a
+differential swing of 2007 mVpp at 1.15 V and 2267 mVpp at 1.25 V. The swing is set by the rails
+at typical. We broke it down by replacing one block at a time with a fixed ideal capacitor of
+about its mid-band value (scratch runs of the same deck, 60 ns, from the operating point):
+
+================================  =============  ===============
+Block replaced                    Frequency      Pushing
+================================  =============  ===============
+none                              5.086 GHz      130 MHz/V
+varactor, by 118 fF               5.348 GHz      94 MHz/V
+bank, by 185 fF                   5.139 GHz      144 MHz/V
+buffer, by 25 fF on each side     5.068 GHz      115 MHz/V
+================================  =============  ===============
+
+The core gives about 95 MHz/V, the varactor about 35 MHz/V and the buffer about 15 MHz/V. The
+bank's fixed stand-in moved the frequency, and the 14 MHz/V rise there is within the spread of
+such runs. This is within the plan's 200, 60 and 15 MHz/V. The varactor gates stay on VSS,
+because no bias that holds against the supply was tried.
+
+Buffer
+------
+
+The buffer devices are 13 um at 0.2 um, half the core NMOS, with one square of rppd in each
+source. They draw 0.75 mA at typical against the core's 2.08 mA and give at least 637 mVpp at the
+divider input (slow_hot, ``sim output slow_hot --schematic``).
+
+Crossings
+---------
+
+``make crossings`` runs the varactor, core_share, startup, steady, output and bands benches on
+the drawn VCO at four crossings of the ranges, each corner added to the sign-off configuration by
+``benches/crossings.toml``: ss at 1.08 V and -40 C, ff at 1.08 V and 85 C, ss transistors with the
+fast passives at 1.08 V and 85 C, and ff transistors with the slow passives at 1.32 V and -40 C.
+Its record is below, at the end of these notes.
 
 Design failures
 ---------------
 
 - **Inductor half the intended value.** The first model wrote both halves from the outer
   terminal to the centre tap, so a differential current flowed against one dot and the coupling
-  subtracted: 0.67 nH instead of 2 nH, and a 8.6 GHz oscillation in the first trial. Fix: the
-  second half is written from the centre-tap side.
-- **Core current a tenth of the estimate.** The first core used single-finger PMOS devices of 30
-  to 80 um. The kit model raises the PMOS threshold sharply for fingers wider than about 15 um,
-  and the slow_cold stack carried 10 uA. Fix: 5 um PMOS fingers, 10 um NMOS fingers.
-- **Buffer drew more than the core.** The buffer gates sit on ct, so the half-width pair drew
-  2.4 mA against 1.7 mA in the core at typical. Fix: 140 ohm rppd source degeneration in each
-  device, after which it draws 1.64 mA against 1.92 mA and still gives 1.57 Vpp at the divider.
+  subtracted. Fix: the second half is written from the centre-tap side. The planted fault
+  ``inductor_half_reversed`` repeats this slip.
+- **Core current a tenth of the estimate.** Single-finger PMOS devices of 30 to 80 um lose most
+  of their current in the kit model. Fix: 5 um PMOS fingers.
 - **Transient stops at 85 C.** The kit's sg13_hv_svaricap has a well-to-substrate diode with a
-  0.1 V built-in potential. ngspice's default junction temperature update drives it below zero
-  above about 50 C, and every run with VTUNE of 0.25 V or more stopped with "timestep too small".
-  The card's ``cta`` is a ``tlevc=1`` parameter, so every bench sets ``tlevc=1`` on that diode in
-  each pair (an ``altermod`` after the circuit is loaded). At 27 C this changes no figure; the
-  diode sits between the well and substrate, outside the tank's differential path.
-- **Band placement.** The first tank centred at 5.5 GHz, a second at 4.9 GHz, as the core width
-  was set before the frequency of the whole circuit was known. Fix: core widths of 52.5 and 105
-  um and the 30 fF LSB place typical at 4.654 to 5.309 GHz.
-- **Bands move by 5% across the corners.** The tank frequency at slow_cold is 4.6% above typical
-  and at fast_cold 3.8% below, against the 2% of the plan. The cause is the core's share of the
-  tank (about 200 fF) and its bias and swing dependence: slow silicon runs in weak inversion at
-  1.6 Vpp, fast silicon voltage-limited at 2.7 Vpp with the pairs deep in triode. The slow
-  corners miss band_low and the fast corners band_high. Not fixed in this cut.
-- **Supply pushing three times the limit.** Pushing at mid-band is 1002 MHz/V at typical (``sim
-  pushing typical``). The small-signal resonance of the tank moves by only 272 MHz/V between 1.15
-  and 1.25 V, so most of it comes from the swing, which is voltage-limited and grows with the
-  supply, and from the pairs' capacitance growing with the swing. Removing the buffer changed it
-  only to 982 MHz/V. See the attempts below.
+  0.1 V built-in potential, which ngspice's default temperature update drives below zero above
+  about 50 C. Every bench sets ``tlevc=1`` on that diode in each pair by ``altermod``.
+- **Bands and pushing of the DC-coupled core.** The first cut's core was 60% of the tank, so its
+  bias and swing moved the bands by 5% across the corners and pushed 1002 MHz/V. Fix: the
+  AC-coupled core described above.
+- **Start-up weak at slow_hot.** The first AC-coupled sizes (13 and 25 um pairs, replicas fed
+  through 52 kohm) did not start at slow_hot, with a loop gain of 0.8 in a scratch AC run. Fix:
+  26 and 40 um pairs, the NMOS at 0.2 um, whose halo lowers the threshold and whose longer
+  channel halves gds, and replicas fed through 10 to 13 kohm.
+- **Pseudo-resistance drop of 79 mV at slow_cold.** With the replica current raised, the NMOS
+  pseudo-resistances dropped 79 mV against the 60 mV budget, and widening them alone pulled ct
+  down with the current. Fix: 2 x 180 um, and the NMOS replica fed through 13 kohm instead of
+  10 kohm, which raises ct. The drops are 53 and 47 mV.
+- **Mid-band at the upper limit.** The first tank placed code 2 at 0.55 V at 5.197 GHz, because
+  with 40% overlap code 2 sits high in the range. Fix: 21 fF more fixed capacitance, which put it
+  at 5.086 GHz on the schematic.
+- **Varactor gates held for 0.2 us.** The first cut's varactor bias (51 kohm, 3.76 pF) had not
+  settled within a frequency run. Fix: 3.39 kohm and 1.84 pF, and the settle check in every
+  frequency script.
+- **Extracted tank 75 fF larger.** See the tank section. The varactor's own extraction at first
+  also kept what Magic found inside each varicap cell, which the kit model already holds, and
+  added another 26 fF. Fix: the layout script leaves out the capacitance inside the varicap cells
+  and keeps the 186 fF of wiring around them, two thirds of Magic's total.
+- **Extracted whole-VCO runs three times slower.** The extraction that signoff writes keeps every
+  finger as a device, about a hundred in the core and seventy in the bank. Fix: the core and bank
+  layout scripts write their own flat extraction with merged fingers and joined resistor
+  segments, which LVS checks against the schematic as it checks Magic's.
 
 Attempts on missed limits
 -------------------------
 
-Supply pushing (at most 300 MHz/V at mid-band, typical):
+Supply pushing (at most 300 MHz/V at mid-band, typical), now met:
 
 1. First cut, pseudo-resistances of 60 and 160 um: 1002 MHz/V.
-2. Pseudo-resistances a third as wide (20 and 50 um), for a larger drop and a current-limited
-   swing: 1300 MHz/V. A current-limited swing follows the supply through the pseudo-resistance
-   current, so it is worse.
+2. Pseudo-resistances a third as wide: 1300 MHz/V.
+3. AC-coupled core with replica bias: 130 MHz/V on the schematic.
 
-The row stays pending. The next attempt lowers the core's share of the tank, which both this row
-and the corner spread of the bands need.
+Band coverage (band_low, band_high), now met on the schematic at every corner with the third
+attempt, the AC-coupled core. The first two were the first cut's sizing and its 30 fF LSB.
+
+Loop gain of 2.5 at slow_hot (a plan figure without a row):
+
+1. First cut: 1.78.
+2. AC-coupled core, 13 and 25 um pairs: 0.8 to 1.1 with 52 and 15 kohm replica feeds.
+3. 26 and 40 um pairs, wider pseudo-resistances, more replica current: 1.47 on the schematic.

@@ -1,22 +1,24 @@
-source [file join [file dirname [info script]] wave.tcl]
+source [file join [file dirname [info script]] settling.tcl]
 
 # RECORD
-set stop 12e-9 ;# transient stop time of each band testbench
-set window [list [expr {$stop - 4e-9}] $stop]
+set stop 60e-9 ;# transient stop time of each band testbench
+set window [list [expr {$stop - 8e-9}] $stop]
 set codes {0 1 2 3}
 
 # MEASUREMENT
 run_post {
     set folder [bench_folder]
     set all {}
+    set settles {}
+    set drifts {}
     foreach code $codes {
         foreach end {lo hi} {
-            set path [file join $folder band_c${code}_$end.txt]
-            set wave [read_wave $path {v(xvco.tp) v(xvco.tn)} $window]
-            set tank [difference [dict get $wave v(xvco.tp)] [dict get $wave v(xvco.tn)]]
-            set ghz [about $path {expr {[frequency [dict get $wave time] $tank {*}$window] * 1e-9}}]
+            set run [settled_frequency [file join $folder band_c${code}_$end.txt] $window]
+            set ghz [expr {[dict get $run frequency] * 1e-9}]
             set band($code,$end) $ghz
             dict set all c${code}_$end $ghz
+            lappend settles [dict get $run settle]
+            lappend drifts [dict get $run drift]
         }
     }
 
@@ -46,6 +48,8 @@ run_post {
     figure f_min_ghz [lindex [least $all] 1]
     figure f_max_ghz [lindex [largest $all] 1]
     figure overlap_min_pct [lindex [least $overlaps] 1]
+    figure settle_mv [expr {[tcl::mathfunc::max {*}$settles] * 1e3}]
+    figure drift_mhz [expr {[tcl::mathfunc::max {*}$drifts] * 1e-6}]
     dict for {name ghz} $all {
         figure f_${name}_ghz $ghz
     }

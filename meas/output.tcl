@@ -1,18 +1,18 @@
-source [file join [file dirname [info script]] wave.tcl]
+source [file join [file dirname [info script]] settling.tcl]
 
 # RECORD
-set stop 12e-9 ;# transient stop time of the output testbench
-set window [list [expr {$stop - 4e-9}] $stop]
-set columns {v(xvco.tp) v(xvco.tn) v(outp) v(outn) i(vddo)}
+set stop 60e-9 ;# transient stop time of the output testbench
+set window [list [expr {$stop - 8e-9}] $stop]
+set columns {v(outp) v(outn) i(vddo)}
 
 proc measure {path} {
     global window columns
-    set wave [read_wave $path $columns $window]
+    set run [settled_frequency $path $window $columns]
+    set wave [dict get $run wave]
     about $path {
-        set time [dict get $wave time]
-        set tank [difference [dict get $wave v(xvco.tp)] [dict get $wave v(xvco.tn)]]
+        set time [dict get $run time]
+        set tank [dict get $run tank]
         set divider [difference [dict get $wave v(outp)] [dict get $wave v(outn)]]
-        set frequency [frequency $time $tank {*}$window]
 
         # The tank sets the whole cycles, so a dead buffer reads as zero swing, not as a fault.
         set swing [pp $time $divider {*}$window $tank]
@@ -22,7 +22,8 @@ proc measure {path} {
                 [expr {-$current * 1e3}]]
         }
     }
-    dict create frequency $frequency swing $swing current $current
+    dict create frequency [dict get $run frequency] swing $swing current $current \
+        settle [dict get $run settle] drift [dict get $run drift]
 }
 
 # MEASUREMENT
@@ -30,15 +31,21 @@ run_post {
     set folder [bench_folder]
     set swings {}
     set currents {}
+    set settles {}
+    set drifts {}
     foreach setting {mid low high} {
         set result [measure [file join $folder out_$setting.txt]]
         figure f_${setting}_ghz [expr {[dict get $result frequency] * 1e-9}]
         dict set swings $setting [expr {[dict get $result swing] * 1e3}]
         dict set currents $setting [expr {[dict get $result current] * 1e3}]
+        lappend settles [dict get $result settle]
+        lappend drifts [dict get $result drift]
     }
 
     figure div_swing_mvpp [lindex [least $swings] 1]
     figure buffer_ma [lindex [largest $currents] 1]
+    figure settle_mv [expr {[tcl::mathfunc::max {*}$settles] * 1e3}]
+    figure drift_mhz [expr {[tcl::mathfunc::max {*}$drifts] * 1e-6}]
     foreach setting {mid low high} {
         figure div_swing_${setting}_mvpp [dict get $swings $setting]
         figure buffer_${setting}_ma [dict get $currents $setting]

@@ -1,7 +1,7 @@
 source [file join [file dirname [info script]] wave.tcl]
 
 # RECORD
-set stop 20e-9 ;# transient stop time of the steady testbench
+set stop 40e-9 ;# transient stop time of the steady testbench
 set window [list [expr {$stop - 5e-9}] $stop]
 set settings {c0_lo c3_hi}
 

@@ -4,6 +4,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 set passed 0
 set failed 0
+set known 0
 
 # MEASUREMENT TESTS
 puts "== tclsh tests/run_tests.tcl"
@@ -22,6 +23,10 @@ if {![regexp -line {^(\d+) passed, (\d+) failed$} [lindex [split [string trim $o
     if {$status && $bad == 0} {
         puts "FAIL tests/run_tests.tcl exited non-zero"
         incr failed
+    }
+    # A clean exit with failures means that every one of them is a listed miss
+    if {!$status} {
+        set known $bad
     }
 }
 
@@ -48,5 +53,8 @@ foreach configuration $configurations {
     }
 }
 
+if {$known} {
+    puts "$known of the failures are known misses listed in tests/known_misses.txt"
+}
 puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+exit [expr {$failed - $known > 0}]

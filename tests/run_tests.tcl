@@ -27,7 +27,7 @@ proc report {name problem} {
 
 proc close_to {value expected tolerance} {
     if {[string match *% $tolerance]} {
-        set limit [expr {abs($expected) * [string trimright $tolerance %] / 100}]
+        set limit [expr {abs($expected) * [string trimright $tolerance %] / 100.0}]
     } else {
         set limit $tolerance
     }
@@ -136,9 +136,9 @@ proc expect_true {name body} {
 # OUTPUT
 expect_figures output_frequency_5123 output output_tones {f_mid_ghz 5.123 0.05%}
 expect_figures output_frequency_2500 output output_tones {f_low_ghz 2.5 0.05%}
-expect_figures output_frequency_offset output output_tones {f_high_ghz 4.875 0.05%}
+expect_figures output_frequency_offset output output_tones {f_high_ghz 4.9375 0.05%}
 expect_figures output_current_whole_cycles output output_tones {buffer_mid_ma 1.0 0.2% buffer_low_ma 0.8 0.2%}
-# The 4 ns window holds 19.5 cycles at 4.875 GHz and a plain mean over it reads 0.8% low.
+# The 8 ns window holds 39.5 cycles at 4.9375 GHz and a plain mean over it reads 0.4% low.
 expect_figures output_current_cut_cycle output output_tones {buffer_high_ma 1.2 0.2%}
 expect_figures output_current_largest_high output output_tones {buffer_ma 1.2 0.2%}
 expect_figures output_current_largest_mid output output_swing_mid {buffer_ma 1.4 0.2%}
@@ -147,6 +147,9 @@ expect_figures output_swing_least_low output output_tones {div_swing_mvpp 300 0.
 expect_figures output_swing_least_mid output output_swing_mid {div_swing_mvpp 250 0.5%}
 expect_figures output_swing_least_high output output_swing_high {div_swing_mvpp 220 0.5%}
 expect_failure output_sinking_supply output output_sinking {out_low\.txt: i\(vddo\) averages .* sinks current}
+expect_figures output_settled output output_tones {settle_mv 0 0.05 drift_mhz 0 0.02}
+expect_failure output_unsettled output output_unsettled \
+    {out_high\.txt: v\(xvco\.xcore\.gate_n1\) - v\(xvco\.xcore\.bias_n\) averages (-?[0-9.]+) mV over whole periods, more than 2 mV, bias not settled} 2.5 5%
 
 # STARTUP
 # The envelope is still 0.2% short of 0.9 V in the final window, so t90 is expected against
@@ -177,6 +180,7 @@ expect_figures bands_example bands bands_example {
     f_c0_lo_ghz 4.70 0.05% f_c0_hi_ghz 4.95 0.05% f_c1_lo_ghz 4.85 0.05% f_c1_hi_ghz 5.10 0.05%
     f_c2_lo_ghz 5.00 0.05% f_c2_hi_ghz 5.25 0.05% f_c3_lo_ghz 5.15 0.05% f_c3_hi_ghz 5.40 0.05%
 }
+expect_figures bands_settled bands bands_example {settle_mv 0 0.05 drift_mhz 0 0.02}
 expect_figures bands_least_first bands bands_least_first {
     overlap_min_pct 20 0.2 overlap_c0_c1_pct 20 0.2 overlap_c1_c2_pct 60 0.2 overlap_c2_c3_pct 40 0.2
     f_min_ghz 4.70 0.05% f_max_ghz 5.50 0.05%
@@ -187,6 +191,12 @@ expect_figures bands_least_last bands bands_least_last {
 }
 expect_failure bands_out_of_order bands bands_out_of_order {band bottoms not in rising order with the code: c0 at 4\.85 GHz, c1 at 4\.7 GHz}
 expect_failure bands_not_rising bands bands_not_rising {band c2 does not rise with VTUNE}
+expect_failure bands_unsettled bands bands_unsettled \
+    {band_c2_hi\.txt: v\(xvco\.xcore\.gate_p2\) - v\(xvco\.xcore\.bias_p\) averages (-?[0-9.]+) mV over whole periods, more than 2 mV, bias not settled} 5 5%
+# 0.5 MHz/ns over the window puts the centres of its halves 2 MHz apart
+expect_failure bands_chirp bands bands_chirp \
+    {band_c1_lo\.txt: frequency moves by ([0-9.]+) MHz between the halves of the window .*more than 0\.5 MHz, not settled} 2 10%
+expect_failure bands_missing_bias bands bands_missing_bias {band_c3_lo\.txt: no column v\(xvco\.xcore\.bias_p\) in the header}
 
 # STEADY
 expect_figures steady_imbalance_plus_larger steady steady_first_worse {imbalance_c0_lo_pct 18.1818 0.05}
@@ -205,6 +215,22 @@ expect_failure steady_sinking_supply steady steady_sinking {steady_c3_hi\.txt: i
 # PUSHING
 expect_figures pushing_rising pushing pushing_rising {mhz_per_v 200 1% f_lo_ghz 5.000 0.05% f_hi_ghz 5.020 0.05%}
 expect_figures pushing_swapped pushing pushing_swapped {mhz_per_v 200 1% f_lo_ghz 5.020 0.05% f_hi_ghz 5.000 0.05%}
+expect_figures pushing_swings pushing pushing_rising {swing_lo_mvpp 1200 0.5% swing_hi_mvpp 1400 0.5%}
+expect_figures pushing_settled pushing pushing_rising {settle_mv 0 0.05 drift_mhz 0 0.02}
+expect_figures pushing_fractional pushing pushing_fractional {f_lo_ghz 4.6875 0.05%}
+expect_figures pushing_fractional_settle pushing pushing_fractional {settle_mv 0 0.05}
+# The fractional cases prove something only while a plain mean over the window would fail them.
+expect_true pushing_fractional_plain_mean {
+    set wave [read_wave [file join $cases pushing_fractional push_lo.txt]]
+    set mean [expr {[integral [dict get $wave time] [dict get $wave v(xvco.xvaractor.gate_p)] 52e-9 60e-9] / 8e-9}]
+    expr {abs($mean) > 2e-3 ? "" : "a plain mean reads only [expr {$mean * 1e3}] mV"}
+}
+expect_failure pushing_unsettled_ground pushing pushing_unsettled_ground \
+    {push_hi\.txt: v\(xvco\.xvaractor\.gate_n\) - 0 averages (-?[0-9.]+) mV over whole periods, more than 2 mV, bias not settled} -3 5%
+expect_figures pushing_settle_first_worse pushing pushing_settle_first_worse {settle_mv 1.5 5%}
+expect_figures pushing_settle_second_worse pushing pushing_settle_second_worse {settle_mv 1.5 5%}
+# 0.05 MHz/ns puts the halves 0.2 MHz apart, inside the limit
+expect_figures pushing_slow_chirp pushing pushing_slow_chirp {drift_mhz 0.2 10% settle_mv 0 0.05}
 
 # BAD INPUTS
 foreach {script file column} {

@@ -30,7 +30,7 @@ let k = 0
 foreach mv 100 250 550 850 1000
   alterparam vt = $mv/1000
   reset
-  foreach pair 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+  foreach pair 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
     altermod xdut.xpair{$pair}:dsubw tlevc=1
   end
   destroy all
@@ -50,7 +50,7 @@ foreach pp 800 1200 1600
     alterparam vt = $mv/1000
     alterparam amp = $pp/4000
     reset
-    foreach pair 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+    foreach pair 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
       altermod xdut.xpair{$pair}:dsubw tlevc=1
     end
     destroy all

@@ -1,7 +1,7 @@
 # Band edges at typical, slow_cold and fast_cold; data from the bands bench, one file a corner
 set terminal pngcairo size 640,360 font ",10" noenhanced
 set output output_file
-set title "Bands, schematic: signoff sim signoff/vco.toml bands, 0.1 to 1.0 V"
+set title "Bands from 0.1 to 1.0 V, drawn blocks extracted (bands bench)"
 set xlabel "band code"
 set ylabel "frequency (GHz)"
 set xrange [-0.5:3.5]

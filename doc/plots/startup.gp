@@ -1,10 +1,10 @@
 # Start-up of the tank from the 1 mV seed, code 0 at 0.1 V; data from the startup bench
 set terminal pngcairo size 640,360 font ",10" noenhanced
 set output output_file
-set title "Start-up, schematic: signoff sim signoff/vco.toml startup, code 0, 0.1 V"
+set title "Start-up in code 0 at 0.1 V, drawn blocks extracted (startup bench)"
 set xlabel "time (ns)"
 set ylabel "v(tp) - v(tn) (V)"
-set xrange [0:10]
+set xrange [0:30]
 set yrange [-1.4:1.4]
 set grid
 set key top right
