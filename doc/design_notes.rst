@@ -33,8 +33,9 @@ tank, the bands moved by +4.6% and -3.8% across the corners and the supply pushi
 1002 MHz/V. The first cut's record of that is in the git history of these notes.
 
 With AC coupling the pairs' gate bias no longer shares the stack. The pairs are 26 um (NMOS,
-0.2 um) and 40 um (PMOS, 0.13 um), and the core adds 97 fF to the tank (``sim core_share typical
---schematic``).
+0.2 um) and 40 um (PMOS, 0.13 um), and the core adds 97 fF to the tank on the schematic (``sim
+core_share typical --schematic``). Drawn, its tank wiring (36 fF on each node) and the coupling
+capacitors' plates raise that to about 137 fF, over the plan's 100 fF (``make crossings``).
 
 Core bias
 ---------
@@ -276,3 +277,29 @@ Loop gain of 2.5 at slow_hot (a plan figure without a row):
 1. First cut: 1.78.
 2. AC-coupled core, 13 and 25 um pairs: 0.8 to 1.1 with 52 and 15 kohm replica feeds.
 3. 26 and 40 um pairs, wider pseudo-resistances, more replica current: 1.47 on the schematic.
+
+Crossings record
+----------------
+
+``make crossings`` on the drawn blocks, every bench run once (``build/crossings/CORNER/BENCH.log``).
+No block stopped working and no row was missed. The closest figures are band_low at ss with the
+fast passives (4.749 GHz, 1% inside the limit) and band_high at ff with the slow passives
+(5.240 GHz, 0.8% inside), so those two crossings stay in the make target.
+
+==============================  ============  ============  ============  ================
+Figure                          ss, 1.08 V,   ff, 1.08 V,   ss, fast      ff, slow
+                                -40 C         85 C          passives,     passives,
+                                                            1.08 V, 85 C  1.32 V, -40 C
+==============================  ============  ============  ============  ================
+Bands, GHz                      4.538-5.341   4.687-5.423   4.749-5.484   4.453-5.240
+Least overlap                   41.6%         53.5%         48.7%         45.6%
+Mid-band (code 2, 0.55 V), GHz  5.020         5.129         5.191         4.914
+Divider swing, mVpp             824           1124          646           1905
+Start-up t90, ns                15.5          9.0           21.7          2.8
+Tank swing (steady), mVpp       1697          1593          1308          2566
+Core current, mA                1.30          1.99          1.53          2.44
+Oxide peak, V                   1.117         0.973         1.043         1.217
+Varactor span, fF               63.1          60.1          54.4          69.9
+Core share, fF                  137           138           134           138
+==============================  ============  ============  ============  ================
+
