@@ -118,8 +118,8 @@ typical      2.38        5.86 mS        2.46 mS
 
 (``sim loop_gain CORNER --schematic``, at 4.8 GHz.) At slow_hot the inductor alone is 2.2 mS at
 4.7 GHz and 85 C, and 2.5 would need about 7 mS from the pairs, or about twice the current.
-The extracted tank runs lower in frequency, where the inductor's parallel resistance falls, and
-the loop gain there is lower again (see the README). The oscillator still starts in 28 ns at
+The drawn tank runs at 4.55 GHz there, where the inductor's parallel resistance is lower, and
+the loop gain falls to 2.09 at slow_cold and 1.30 at slow_hot (``sim loop_gain CORNER``). The oscillator still starts in 28 ns at
 slow_hot and 15 ns at slow_cold from the supply edge (``sim startup CORNER --schematic``), and
 every sample of the slow_cold set starts within 15.5 ns (``sim startup slow_cold --samples 30
 --schematic``). The plan's 2.5 stays listed as unmet.
@@ -180,7 +180,7 @@ fast_hot     4.669 to 5.515 GHz       46.0%
 added about 75 fF: 70 fF in code 0 at 0.1 V and 82 fF in code 3 at 1.0 V, from the tank wiring
 (36 fF on each tank node in the core, 9 fF in the varactor, 11 fF in the bank) and from the bank's
 off state, whose switch fingers couple the plates. The fixed capacitor was cut to 55 fF, which
-puts the drawn VCO's code 2 at 0.55 V at 5.050 GHz and its bands at 4.598 to 5.358 GHz at typical
+puts the drawn VCO's code 2 at 0.55 V at 5.054 GHz and its bands at 4.600 to 5.363 GHz at typical
 (``sim output typical``). The schematic alone now runs about 7% high. The figures of record are
 the drawn ones in the README.
 
@@ -227,8 +227,11 @@ Design failures
 
 - **Inductor half the intended value.** The first model wrote both halves from the outer
   terminal to the centre tap, so a differential current flowed against one dot and the coupling
-  subtracted. Fix: the second half is written from the centre-tap side. The planted fault
-  ``inductor_half_reversed`` repeats this slip.
+  subtracted. Fix: the second half is written from the centre-tap side. This slip was first
+  planted as the circuit fault, but with 0.67 nH the tank oscillates only at the fast corners,
+  and signoff counts the runs that give no figure as a crash, not a catch. The planted fault is
+  now the tank routing typed ten times too large, which moves every band by 7% and still
+  oscillates.
 - **Core current a tenth of the estimate.** Single-finger PMOS devices of 30 to 80 um lose most
   of their current in the kit model. Fix: 5 um PMOS fingers.
 - **Transient stops at 85 C.** The kit's sg13_hv_svaricap has a well-to-substrate diode with a
@@ -258,7 +261,10 @@ Design failures
 - **Extracted whole-VCO runs three times slower.** The extraction that signoff writes keeps every
   finger as a device, about a hundred in the core and seventy in the bank. Fix: the core and bank
   layout scripts write their own flat extraction with merged fingers and joined resistor
-  segments, which LVS checks against the schematic as it checks Magic's.
+  segments, which signoff checks against the schematic as it checks Magic's. Even so the bank
+  ran twice as slow as its schematic, from 450 capacitors under 0.1 fF (8 fF in all) on its
+  resistor bodies and bit lines. The own extraction leaves out capacitors under 0.1 fF, after
+  which the drawn VCO runs as fast as the schematic.
 
 Attempts on missed limits
 -------------------------
