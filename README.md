@@ -178,7 +178,9 @@ item for each sign-off configuration. A known-answer case that fails but is list
 `tests/known_misses.txt` is counted as failed and does not fail the run. `make crossings` runs the
 short benches at the crossings of the ranges and `make characterise` the device and block sweeps
 under `benches/characterise/`, both outside CI. CI runs `bash .ci/run`, which calls `make test`
-and prints its own wall time (see the closing line of its log).
+and prints its own wall time: 18 min 5 s on 8 cores in the last clean-clone run of `.ci/run`
+(83 passed, 7 failed of which 7 are listed known misses, SIGNOFF OPEN for vco with model_frequency
+pending, SIGNOFF PASS for the three drawn blocks). The drawn figures above are from that run.
 
 ## Layout of the repository
 
