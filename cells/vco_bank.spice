@@ -16,7 +16,7 @@ Xinvert1_p gate1 b1 vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.38
 * Switch diffusions: 5 fingers of 8.77u, odd so both plates get one end (0.34u) and two shared (0.38u) diffusions.
 
 * LSB CELL
-* 98 fF plates in series through the switch give the 38 fF step, 0.62 of the varactor span
+* 98 fF plates in series through the switch give the 38.5 fF step, 0.6 of the varactor span
 Xtop0 tp cell0_p cap_cmim w=10.08u l=6.5u
 Xbottom0 tn cell0_n cap_cmim w=10.08u l=6.5u
 * 43.85u at l=0.13u is about 14 ohm on, for about 12 fF off

@@ -3,8 +3,8 @@
 * counts put the drains inside, so the tank sees only shared diffusions.
 
 * CROSS-COUPLED NMOS PAIR
-* 8 x 3.25 um at 0.2 um: the halo lowers Vth by about 60 mV from 0.13 um, and the longer channel
-* halves gds, which at start-up on slow silicon costs as much as the gate bias gains.
+* 8 x 3.25 um at 0.2 um rather than 0.13 um: at the same width and bias a scratch run cut the
+* fast_cold oxide peak from 1.32 to 1.22 V, for a loop gain at slow_hot of 1.56 against 1.66.
 xmn1 tp gate_n1 sn vss sg13_lv_nmos w=26u l=0.2u ng=8 as=5.915p ad=4.94p ps=36.14u pd=29.04u
 xmn2 tn gate_n2 sn vss sg13_lv_nmos w=26u l=0.2u ng=8 as=5.915p ad=4.94p ps=36.14u pd=29.04u
 
@@ -22,7 +22,8 @@ xcouple_p1 tn gate_p1 cap_cmim w=15u l=15u
 xcouple_p2 tp gate_p2 cap_cmim w=15u l=15u
 
 * GATE BIAS RESISTORS
-* 10 kohm: the four load the tank by about 4%, and with the coupling they settle in under 5 ns
+* 10 kohm: the four load the tank by about 4%, and with the coupling they settle differentially
+* in 4 ns; the common mode also sees the replica node and takes 6 ns
 xbias_n1 gate_n1 bias_n vss rppd w=0.5u l=19.5u
 xbias_n2 gate_n2 bias_n vss rppd w=0.5u l=19.5u
 xbias_p1 gate_p1 bias_p vss rppd w=0.5u l=19.5u

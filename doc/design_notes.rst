@@ -242,8 +242,8 @@ Design failures
   AC-coupled core described above.
 - **Start-up weak at slow_hot.** The first AC-coupled sizes (13 and 25 um pairs, replicas fed
   through 52 kohm) did not start at slow_hot, with a loop gain of 0.8 in a scratch AC run. Fix:
-  26 and 40 um pairs, the NMOS at 0.2 um, whose halo lowers the threshold and whose longer
-  channel halves gds, and replicas fed through 10 to 13 kohm.
+  26 and 40 um pairs and replicas fed through 10 to 13 kohm. The NMOS went to 0.2 um for the
+  oxide at fast_cold (1.22 V against 1.32 V at 0.13 um), at a small cost in loop gain.
 - **Pseudo-resistance drop of 79 mV at slow_cold.** With the replica current raised, the NMOS
   pseudo-resistances dropped 79 mV against the 60 mV budget, and widening them alone pulled ct
   down with the current. Fix: 2 x 180 um, and the NMOS replica fed through 13 kohm instead of
