@@ -30,6 +30,53 @@ if {![regexp -line {^(\d+) passed, (\d+) failed$} [lindex [split [string trim $o
     }
 }
 
+# MODEL TESTBENCH
+puts "== tclsh tests/model/run_tests.tcl"
+set status [catch {exec tclsh tests/model/run_tests.tcl 2>@stderr} output]
+if {$status} {
+    regsub {\n?child process exited abnormally$} $output {} output
+}
+puts $output
+if {![regexp -line {^(\d+) passed, (\d+) failed$} [lindex [split [string trim $output] \n] end] -> good bad]} {
+    puts "FAIL tests/model/run_tests.tcl printed no closing count"
+    incr failed
+} else {
+    incr passed $good
+    incr failed $bad
+    if {$status && $bad == 0} {
+        puts "FAIL tests/model/run_tests.tcl exited non-zero"
+        incr failed
+    }
+}
+
+# RULE SCRIPT
+# Its known-answer tests on generated GDS, then the drawn blocks, each rule's figure printed
+puts "== tests/rules/run_tests.py"
+set status [catch {exec $env(PYTHON_EXE) tests/rules/run_tests.py 2>@stderr} output]
+if {$status} {
+    regsub {\n?child process exited abnormally$} $output {} output
+}
+puts $output
+if {![regexp -line {^(\d+) passed, (\d+) failed$} [lindex [split [string trim $output] \n] end] -> good bad]} {
+    puts "FAIL tests/rules/run_tests.py printed no closing count"
+    incr failed
+} else {
+    incr passed $good
+    incr failed $bad
+    if {$status && $bad == 0} {
+        puts "FAIL tests/rules/run_tests.py exited non-zero"
+        incr failed
+    }
+}
+
+puts "== make rules"
+if {[catch {exec make --no-print-directory rules >@stdout 2>@stderr}]} {
+    puts "FAIL make rules"
+    incr failed
+} else {
+    incr passed
+}
+
 # OPEN ITEMS
 puts "== signoff/pending"
 set handle [open signoff/pending]
