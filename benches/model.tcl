@@ -76,13 +76,13 @@ foreach hz $tank_hz {
     set name tank_[expr {round($hz / 1e6)}]
     append measures "meas ac $name find r_tank at=$hz\n"
 }
-lassign [drives 3] b1 b0
+lassign [drives 3] drive1 drive0
 set calibration_window {92e-9 100e-9}
-set deck [string cat $header [string map [list B1 $b1 B0 $b0] {
+set deck [string cat $header [string map [list DRIVE1 $drive1 DRIVE0 $drive0] {
 vdd vdd_source 0 dc {vdd} pwl(0 0 100p {vdd})
 vddo vddo_source 0 dc {vddo} pwl(0 0 100p {vddo})
-vb1 b1_drive 0 B1
-vb0 b0_drive 0 B0
+vb1 b1_drive 0 DRIVE1
+vb0 b0_drive 0 DRIVE0
 vtune tune_source 0 1.0
 iprobe xvco.tn xvco.tp dc 0 ac 1
 .ic v(xvco.tp)=0.5m v(xvco.tn)=-0.5m v(vtune)=1.0
@@ -323,10 +323,10 @@ set runs {}
 foreach code $codes {
     foreach tuning $tunings {
         set name point_c${code}_v[millivolts $tuning]
-        append runs [string map [list B1 [expr {1 - ($code >> 1)}] B0 [expr {1 - ($code & 1)}] TUNE $tuning \
-            NAME $name FOLDER $folder GATES $gates] {
-let drive1 = supply * B1
-let drive0 = supply * B0
+        append runs [string map [list SHARE1 [expr {1 - ($code >> 1)}] SHARE0 [expr {1 - ($code & 1)}] \
+            TUNE $tuning NAME $name FOLDER $folder GATES $gates] {
+let drive1 = supply * SHARE1
+let drive0 = supply * SHARE0
 alter vb1 dc = $&drive1
 alter vb0 dc = $&drive0
 alter vtune dc = TUNE
@@ -373,12 +373,12 @@ foreach code $codes {
 
 # HELD-OUT START-UP
 # Code 0 at 0.1 V, where the loop gain is least, from the supply edge with the 1 mV seed
-lassign [drives 0] b1 b0
-set deck [string cat $header [string map [list B1 $b1 B0 $b0] {
+lassign [drives 0] drive1 drive0
+set deck [string cat $header [string map [list DRIVE1 $drive1 DRIVE0 $drive0] {
 vdd vdd_source 0 dc {vdd} pwl(0 0 100p {vdd})
 vddo vddo_source 0 dc {vddo} pwl(0 0 100p {vddo})
-vb1 b1_drive 0 B1
-vb0 b0_drive 0 B0
+vb1 b1_drive 0 DRIVE1
+vb0 b0_drive 0 DRIVE0
 vtune tune_source 0 0.1
 .ic v(xvco.tp)=0.5m v(xvco.tn)=-0.5m v(vtune)=0.1
 }] $whole [string map {PREFIX xvco.} $control] [string map [list FOLDER $folder] {

@@ -1,3 +1,4 @@
+// Runs the VCO model at the points of a file and prints its frequency, current and swing at each.
 `timescale 1ps/1fs
 module model_compare;
   import vco_model_text::*;

@@ -213,13 +213,73 @@ The buffer devices are 13 um at 0.2 um, half the core NMOS, with one square of r
 source. They draw 0.75 mA at typical against the core's 2.08 mA and give at least 637 mVpp at the
 divider input (slow_hot, ``sim output slow_hot --schematic``).
 
+Real-number model
+-----------------
+
+``model/vco_model.sv`` stands in for the transistors in the PLL simulations. Its equations are
+those of the plan:
+
+- f = 1/(2 pi sqrt(L C)) with C = C_fixed + C_bank(code) + C_var(VTUNE, A).
+- C_var is the small-signal C-V of the varactor as the tank sees it, averaged over the gate swing
+  with the describing-function weight 2 sin^2 theta, the gate swinging s A/4 about the well, where
+  s is the share of the tank swing that reaches the gates through the coupling capacitors.
+- The core current is linear in the supply above a knee, the amplitude is (8/pi) I R(f) up to a
+  ceiling proportional to the supply, and the start-up delay is t0 + tau ln(A / 1 mV).
+
+f and A depend on each other through R(f), so the model iterates six times. The parameters come
+from the model bench at each corner (``benches/model.tcl``), which simulates the blocks that the
+other benches simulate, extracted where drawn:
+
+- vco_varactor alone, .ac at 5 GHz with the well swept from -0.8 to 1.8 V, for C and s;
+- vco_bank alone in each code, driven at the swing and common mode of the whole-VCO run below;
+- the whole VCO in code 3 at 1.0 V, from a 100 ps supply edge with the 1 mV seed for 100 ns.
+  Its last 8 ns give the frequency (with the settle check of the frequency benches), the swing
+  and the current, which set C_fixed, the current slope and the amplitude ceiling. Its envelope
+  growth between 10 mV and a tenth of the final swing gives tau, and its t90 gives t0. Before the
+  transient, .ac at the operating point gives the tank resistance from 4 to 6 GHz with the pairs'
+  negative conductance taken off, and a DC sweep of the supply gives the knee of the current.
+
+The bench then runs the whole VCO in every code at 0.1, 0.25, 0.55, 0.85 and 1.0 V (60 ns from
+the operating point, window 52 to 60 ns, settle check as in the frequency benches) and a second
+start-up in code 0 at 0.1 V, and compares the model in Icarus and in Verilator at the same points.
+
+The first comparison, a scratch average of the C-V over the swing without the weight against the
+points of ``sim bands typical``, read up to 0.37% high at the bottom of each band. With the
+describing-function weight the error was under 0.1% there.
+
+Results of ``make curves`` (the model bench at every corner, drawn blocks):
+
+==========  ==========  ===========  ===========  ==================  ==========
+Corner      Frequency   Current      Amplitude    Start-up, code 0    C_fixed
+            worst       worst        worst        model / VCO
+==========  ==========  ===========  ===========  ==================  ==========
+typical     0.064%      9.9%         7.5%         3.8 / 6.8 ns        167.7 fF
+slow_cold   0.126%      9.5%         9.9%         7.8 / 15.6 ns       162.6 fF
+slow_hot    0.203%      4.2%         5.5%         11.0 / 33.4 ns      161.4 fF
+fast_cold   0.112%      9.2%         2.9%         1.9 / 2.5 ns        176.3 fF
+fast_hot    0.114%      9.2%         3.4%         2.5 / 3.6 ns        171.2 fF
+==========  ==========  ===========  ===========  ==================  ==========
+
+The frequency follows the transistors within 0.21% at every point, against the 1% limit. Icarus
+and Verilator print the same frequencies to nine digits. The other three figures are printed
+without a limit, and the model is weaker there:
+
+- The model's current depends on the supply alone. The transistors draw up to 10% more in
+  code 0 than in code 3, where the model is calibrated.
+- The amplitude is set by the rails in the calibration run at every corner, and the model then
+  lowers it at lower frequencies through R(f). The transistors' swing falls less than that.
+- The start-up delay takes tau from code 3, where the loop gain is highest. In code 0 at 0.1 V
+  the envelope grows more slowly, so the model starts early by 0.6 to 22 ns, most at slow_hot. A PLL simulation that needs the start-up time should add the
+  difference or use the startup row's 34.9 ns.
+
 Crossings
 ---------
 
 ``make crossings`` runs the varactor, core_share, startup, steady, output and bands benches on
-the drawn VCO at four crossings of the ranges, each corner added to the sign-off configuration by
+the drawn VCO at five crossings of the ranges, each corner added to the sign-off configuration by
 ``benches/crossings.toml``: ss at 1.08 V and -40 C, ff at 1.08 V and 85 C, ss transistors with the
-fast passives at 1.08 V and 85 C, and ff transistors with the slow passives at 1.32 V and -40 C.
+fast passives at 1.08 V and 85 C, ff transistors with the slow passives at 1.32 V and -40 C, and
+ss at 1.32 V and -40 C.
 Its record is below, at the end of these notes.
 
 Design failures
@@ -289,23 +349,26 @@ Crossings record
 
 ``make crossings`` on the drawn blocks, every bench run once (``build/crossings/CORNER/BENCH.log``).
 No block stopped working and no row was missed. The closest figures are band_low at ss with the
-fast passives (4.749 GHz, 1% inside the limit) and band_high at ff with the slow passives
-(5.240 GHz, 0.8% inside), so those two crossings stay in the make target.
+fast passives (4.749 GHz, 1% inside the limit), band_high at ff with the slow passives
+(5.240 GHz, 0.8% inside), and the oxide peak at ss, 1.32 V and -40 C (1.308 V, 12 mV inside),
+so those three crossings stay in the make target. The fifth crossing was added after the swing
+plot's steady runs at 1.32 V showed that slow silicon at the top of the supply stresses the
+oxide more than the fast corners do. There the replica bias holds the NMOS gates 204 mV beyond
+ct, against 118 mV at fast_cold.
 
-==============================  ============  ============  ============  ================
-Figure                          ss, 1.08 V,   ff, 1.08 V,   ss, fast      ff, slow
-                                -40 C         85 C          passives,     passives,
+==============================  ============  ============  ============  ================  ============
+Figure                          ss, 1.08 V,   ff, 1.08 V,   ss, fast      ff, slow          ss, 1.32 V,
+                                -40 C         85 C          passives,     passives,         -40 C
                                                             1.08 V, 85 C  1.32 V, -40 C
-==============================  ============  ============  ============  ================
-Bands, GHz                      4.538-5.341   4.687-5.423   4.749-5.484   4.453-5.240
-Least overlap                   41.6%         53.5%         48.7%         45.6%
-Mid-band (code 2, 0.55 V), GHz  5.020         5.129         5.191         4.914
-Divider swing, mVpp             824           1124          646           1905
-Start-up t90, ns                15.5          9.0           21.7          2.8
-Tank swing (steady), mVpp       1697          1593          1308          2566
-Core current, mA                1.30          1.99          1.53          2.44
-Oxide peak, V                   1.117         0.973         1.043         1.217
-Varactor span, fF               63.1          60.1          54.4          69.9
-Core share, fF                  137           138           134           138
-==============================  ============  ============  ============  ================
-
+==============================  ============  ============  ============  ================  ============
+Bands, GHz                      4.538-5.341   4.687-5.423   4.749-5.484   4.453-5.240       4.513-5.299
+Least overlap                   41.6%         53.5%         48.7%         45.6%             39.4%
+Mid-band (code 2, 0.55 V), GHz  5.020         5.129         5.191         4.914             4.975
+Divider swing, mVpp             824           1124          646           1905              1653
+Start-up t90, ns                15.5          9.0           21.7          2.8               5.4
+Tank swing (steady), mVpp       1697          1593          1308          2566              2445
+Core current, mA                1.30          1.99          1.53          2.44              2.12
+Oxide peak, V                   1.117         0.973         1.043         1.217             1.308
+Varactor span, fF               63.1          60.1          54.4          69.9              63.1
+Core share, fF                  137           138           134           138               133
+==============================  ============  ============  ============  ================  ============

@@ -79,13 +79,16 @@ where every block is simulated from its schematic, and "CI" is ``signoff run`` i
      - Parameters from block runs, compared with whole-VCO runs in every code at five tuning
        voltages
      - model bench, model_frequency row
-     - Not built; pending
+     - Built as planned. The parameters come from the varactor alone, the bank alone and one
+       whole-VCO run in code 3 at 1.0 V, and 19 of the 20 compared points are held out. Worst
+       error 0.20% at slow_hot, every corner within 0.21% (``make curves``, drawn blocks)
    * - DR9
      - A bank fault drawn as one MSB unit cell passes every row.
      - medium
      - Fault swaps B1 and B0 at the bank instance, caught by model_frequency
-     - its fault entry, with the model
-     - Not built; pending
+     - its fault entry band_code_swap (``tests/faults/band_code_swap.patch``)
+     - Built as planned and caught by model_frequency in the release run of
+       ``signoff run signoff/vco.toml --release`` (see the datasheet)
    * - DR10
      - Half-width buffer devices with gates at the core NMOS gate voltage draw more than the
        budget.
@@ -99,7 +102,11 @@ where every block is simulated from its schematic, and "CI" is ``signoff run`` i
      - low
      - About 150 core-minutes
      - wall time printed by .ci/run
-     - See the README
+     - Over budget. The model bench takes 13 to 15 minutes a corner on one core and runs at
+       every corner twice, once with its fault. ``signoff run signoff/vco.toml --release`` took
+       273 core-minutes, 58.5 minutes on seven cores, half of it in the fault runs, which signoff
+       gives three cores each. CI fits the 120-minute limit on 8 cores (README) but would not on
+       2 cores
    * - DR12
      - A mismatch sample that never starts, or settles at 50 mVpp, passes the start-up row on its
        t90 alone.

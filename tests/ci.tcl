@@ -1,73 +1,44 @@
-# Runs the measurement tests, then every sign-off configuration, and closes with one count.
-
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 set passed 0
 set failed 0
 set known 0
 
-# MEASUREMENT TESTS
-puts "== tclsh tests/run_tests.tcl"
-set status [catch {exec tclsh tests/run_tests.tcl 2>@stderr} output]
-# exec appends its own line to the output when the child exits non-zero
-if {$status} {
-    regsub {\n?child process exited abnormally$} $output {} output
-}
-puts $output
-if {![regexp -line {^(\d+) passed, (\d+) failed$} [lindex [split [string trim $output] \n] end] -> good bad]} {
-    puts "FAIL tests/run_tests.tcl printed no closing count"
-    incr failed
-} else {
+# Runs a test script that closes with its own count and adds that count to the total. A clean
+# exit with failures means that every one of them is a listed miss, and their number is returned.
+proc counted {label args} {
+    global passed failed
+    puts "== $label"
+    set status [catch {exec {*}$args 2>@stderr} output]
+    # exec appends its own line to the output when the child exits non-zero
+    if {$status} {
+        regsub {\n?child process exited abnormally$} $output {} output
+    }
+    puts $output
+    if {![regexp -line {^(\d+) passed, (\d+) failed$} [lindex [split [string trim $output] \n] end] -> good bad]} {
+        puts "FAIL $label printed no closing count"
+        incr failed
+        return 0
+    }
     incr passed $good
     incr failed $bad
     if {$status && $bad == 0} {
-        puts "FAIL tests/run_tests.tcl exited non-zero"
+        puts "FAIL $label exited non-zero"
         incr failed
     }
-    # A clean exit with failures means that every one of them is a listed miss
-    if {!$status} {
-        set known $bad
-    }
+    expr {$status ? 0 : $bad}
 }
 
+# MEASUREMENT TESTS
+set known [counted tests/run_tests.tcl tclsh tests/run_tests.tcl]
+
 # MODEL TESTBENCH
-puts "== tclsh tests/model/run_tests.tcl"
-set status [catch {exec tclsh tests/model/run_tests.tcl 2>@stderr} output]
-if {$status} {
-    regsub {\n?child process exited abnormally$} $output {} output
-}
-puts $output
-if {![regexp -line {^(\d+) passed, (\d+) failed$} [lindex [split [string trim $output] \n] end] -> good bad]} {
-    puts "FAIL tests/model/run_tests.tcl printed no closing count"
-    incr failed
-} else {
-    incr passed $good
-    incr failed $bad
-    if {$status && $bad == 0} {
-        puts "FAIL tests/model/run_tests.tcl exited non-zero"
-        incr failed
-    }
-}
+# Its runner exits non-zero on any failure, so it has no listed misses
+counted tests/model/run_tests.tcl tclsh tests/model/run_tests.tcl
 
 # RULE SCRIPT
 # Its known-answer tests on generated GDS, then the drawn blocks, each rule's figure printed
-puts "== tests/rules/run_tests.py"
-set status [catch {exec $env(PYTHON_EXE) tests/rules/run_tests.py 2>@stderr} output]
-if {$status} {
-    regsub {\n?child process exited abnormally$} $output {} output
-}
-puts $output
-if {![regexp -line {^(\d+) passed, (\d+) failed$} [lindex [split [string trim $output] \n] end] -> good bad]} {
-    puts "FAIL tests/rules/run_tests.py printed no closing count"
-    incr failed
-} else {
-    incr passed $good
-    incr failed $bad
-    if {$status && $bad == 0} {
-        puts "FAIL tests/rules/run_tests.py exited non-zero"
-        incr failed
-    }
-}
+counted tests/rules/run_tests.py $env(PYTHON_EXE) tests/rules/run_tests.py
 
 puts "== make rules"
 if {[catch {exec make --no-print-directory rules >@stdout 2>@stderr}]} {

@@ -1,3 +1,4 @@
+// Self-checking testbench of the VCO model on one parameter file.
 `timescale 1ps/1fs
 module vco_model_tb;
   import vco_model_text::*;

@@ -12,7 +12,9 @@ NMOS devices with rppd pull-ups drive the divider input. Supply is 1.08 to 1.32 
 
 The core, varactor and bank are drawn in Magic and every whole-VCO bench simulates their
 extraction. The buffer, the inductor and the wiring to it stay schematic with estimated loads
-(15 fF on tp and on tn). The real-number model is not written yet.
+(15 fF on tp and on tn). A real-number SystemVerilog model (`model/vco_model.sv`) stands in for
+the transistors in PLL simulations, with its parameters taken from block runs at each corner.
+The datasheet is `doc/datasheet.rst`.
 
 ## Block diagram
 
@@ -58,39 +60,40 @@ extraction. The buffer, the inductor and the wiring to it stay schematic with es
 
 ## Results
 
-The drawn figures are the signed-off ones. They come from the CI run of `signoff run
-signoff/vco.toml` in `.ci/run`, with the core, varactor and bank extracted. The schematic figures
-come from `signoff sim signoff/vco.toml BENCH --corner CORNER --samples 0 --schematic` (30-sample
-sets with `--samples 30`) with a 123 fF fixed capacitor. That capacitor was then cut to 55 fF,
-because the drawn blocks add about 75 fF to the tank, so the schematic of the present netlists
-runs about 7% higher than the column below.
-
+The drawn figures are the signed-off ones. They come from `signoff run signoff/vco.toml
+--release`, which makes the same checks as CI, with the core, varactor and bank extracted.
 Signoff words the whole-VCO rows "met on the schematic", because the top level, the buffer and
 the inductor stay schematic; the core, varactor and bank in those runs are their extraction (the
-run folders' cells.spice show it).
+run folders' cells.spice show it). The schematic column is `make schematic`, every block from its
+schematic without the mismatch sets. The fixed bank capacitor was cut from 123 to 55 fF for the
+75 fF that the drawn blocks add, so the schematic runs about 8% high and misses
+oscillates_typical and band_low. The model column is the real-number model at each corner's
+parameters at the row's own setting (`make curves`). The datasheet gives the margins and the
+runs behind each figure.
 
-| Row | Limit | Schematic, worst | Drawn, worst | Where (drawn) | Status |
-|---|---|---|---|---|---|
-| oscillates_typical | 4.8 to 5.2 GHz | 5.086 GHz | 5.054 GHz | typical | met |
-| divider_swing | at least 200 mVpp | 637 mVpp | 616 mVpp | slow_hot | met |
-| startup | at most 100 ns | 28.3 ns | 34.9 ns | slow_hot | met |
-| startup_mismatch | at most 100 ns, 30 samples | 15.5 ns | 16.2 ns | slow_cold, sample 3 | met |
-| band_low | at most 4.8 GHz | 4.669 GHz | 4.675 GHz | fast_hot | met |
-| band_high | at least 5.2 GHz | 5.394 GHz | 5.340 GHz | slow_cold | met |
-| band_overlap | at least 20% | 31.5% | 38.0% | slow_hot | met |
-| swing_slow | at least 600 mVpp | 1219 mVpp | 1186 mVpp | slow_hot | met |
-| core_current | at most 3.0 mA | 2.08 mA | 2.06 mA | typical | met |
-| amplitude_imbalance | at most 5%, 30 samples | 0.276% | 0.267% | typical, sample 13 | met |
-| supply_pushing | at most 300 MHz/V | 129.5 MHz/V | 128.7 MHz/V | typical | met |
-| model_frequency | at most 1% | not built | not built | | pending |
-| phase_noise (stretch, estimate) | -105 dBc/Hz | -113.9 dBc/Hz | -114.0 dBc/Hz | typical | met |
-| startup_final_swing (project) | at least 600 mVpp | 1210 mVpp | 1175 mVpp | slow_hot | met |
-| startup_final_swing_mismatch (project) | at least 600 mVpp, 30 samples | 1682 mVpp | 1680 mVpp | slow_cold, sample 8 | met |
-| oxide_peak (project) | at most 1.32 V | 1.248 V | 1.218 V | fast_cold | met |
-| varactor_span (project) | at least 44 fF | 64.2 fF (typical) | 58.9 fF | slow_hot | met |
+| Row | Limit | Schematic | Drawn | Model | Where (drawn) | Status |
+|---|---|---|---|---|---|---|
+| oscillates_typical | 4.8 to 5.2 GHz | 5.481 GHz | 5.054 GHz | 5.053 GHz | typical | met |
+| divider_swing | at least 200 mVpp | 712 mVpp | 616 mVpp | | slow_hot | met |
+| startup | at most 100 ns | 22.2 ns | 34.9 ns | 11.0 ns | slow_hot | met |
+| startup_mismatch | at most 100 ns, 30 samples | not rerun | 16.2 ns | | slow_cold, sample 3 | met |
+| band_low | at most 4.8 GHz | 4.941 GHz | 4.675 GHz | 4.680 GHz | fast_hot | met |
+| band_high | at least 5.2 GHz | 5.924 GHz | 5.340 GHz | 5.337 GHz | slow_cold | met |
+| band_overlap | at least 20% | 31.6% | 38.0% | 37.7% | slow_hot | met |
+| swing_slow | at least 600 mVpp | 1355 mVpp | 1186 mVpp | 1253 mVpp | slow_hot | met |
+| core_current | at most 3.0 mA | 2.02 mA | 2.06 mA | 1.85 mA | typical | met |
+| amplitude_imbalance | at most 5%, 30 samples | not rerun | 0.267% | | typical, sample 13 | met |
+| supply_pushing | at most 300 MHz/V | 163.0 MHz/V | 128.7 MHz/V | | typical | met |
+| model_frequency | at most 1% | | 0.203% | | slow_hot | met |
+| phase_noise (stretch, estimate) | -105 dBc/Hz | -112.8 dBc/Hz | -114.0 dBc/Hz | | typical | met |
+| startup_final_swing (project) | at least 600 mVpp | 1344 mVpp | 1175 mVpp | | slow_hot | met |
+| startup_final_swing_mismatch (project) | at least 600 mVpp, 30 samples | not rerun | 1680 mVpp | | slow_cold, sample 8 | met |
+| oxide_peak (project) | at most 1.32 V | 1.262 V | 1.218 V | | fast_cold | met |
+| varactor_span (project) | at least 44 fF | 61.3 fF | 58.9 fF | | slow_hot | met |
 
-The schematic amplitude_imbalance set was run with the 55 fF capacitor, the rest of the schematic
-column with 123 fF.
+The model's start-up delay is calibrated in code 3 and reads early in code 0, by up to 22 ns at
+slow_hot, and its current and swing read up to 10% low. Its frequency, the figure that the
+model_frequency row judges, is within 0.21% at every point and corner.
 
 The project adds rows of its own: the final swing of every start-up run is at least 600 mVpp,
 the varactor span seen by the tank is at least 44 fF, and the largest Vgs, Vgd or gate-to-body
@@ -105,37 +108,63 @@ typical, slow_hot and fast_cold.
 | vco_varactor | clean | match (kit deck) | varactor_span, at least 44 fF | 58.9 fF at slow_hot | 28739 um2 |
 | vco_bank | clean | match | bank_step, 26 to 44 fF a LSB | 28.6 fF at fast_cold | 3132 um2 |
 
-Two faults are planted, each a patch applied to a copy: one finger column of Mn1 drawn on tn
-(tests/faults/layout_finger_swap.patch, caught by LVS in signoff/vco_core.toml), and the tank
+Three faults are planted, each a patch applied to a copy: one finger column of Mn1 drawn on tn
+(tests/faults/layout_finger_swap.patch, caught by LVS in signoff/vco_core.toml), the tank
 routing typed as 150 fF instead of 15 fF (tests/faults/wire_load_tenfold.patch, caught by
-band_high in signoff/vco.toml).
+band_high in signoff/vco.toml), and B1 and B0 crossed at the bank's instance
+(tests/faults/band_code_swap.patch, caught by model_frequency in signoff/vco.toml).
+
+The project's rule script (`make rules`) measures LU.b and the wide-line spacing on the three
+GDS: the farthest N+ point from a substrate tie is 5.8 um (limit 20 um), and the least space
+beside a wide Metal1 line is 0.345 um (limit 0.22 um), in the core. No block has a neighbour
+within ten times the space beside a wide line on Metal2 to Metal5, and none uses TopMetal2.
 
 Figures printed beside the rows, without limits of their own:
 
 | Figure | Plan | Schematic | Drawn | Run |
 |---|---|---|---|---|
-| loop gain, code 0 at 0.1 V | at least 2.5 | 2.33 slow_cold, 1.47 slow_hot (55 fF) | 2.09 slow_cold, 1.30 slow_hot | sim loop_gain CORNER |
+| loop gain, code 0 at 0.1 V | at least 2.5 | 2.33 slow_cold, 1.47 slow_hot | 2.09 slow_cold, 1.30 slow_hot | sim loop_gain CORNER |
 | core share of the tank | at most 100 fF | 97 fF | 136 fF | sim core_share typical |
 | pseudo-resistance drops, slow_cold | at most 60 mV | 53 and 47 mV | 53 and 47 mV | sim steady slow_cold |
 | pseudo-resistance drops, typical | | 39 and 46 mV | 39 and 46 mV | sim steady typical |
 | gate bias beyond ct, slow_cold | | 242 and 110 mV | 242 and 110 mV | sim steady slow_cold |
-| buffer current, typical | at most half the core's | 0.75 mA | 0.74 mA | sim output typical |
-| swing at 1.15 and 1.25 V | | 2007 and 2267 mVpp | 1985 and 2245 mVpp | sim pushing typical |
+| buffer current, typical | at most half the core's | 0.77 mA | 0.74 mA | sim output typical |
+| swing at 1.15 and 1.25 V | | 2068 and 2324 mVpp | 1985 and 2245 mVpp | sim pushing typical |
 
-`sim BENCH CORNER` is `signoff sim signoff/vco.toml BENCH --corner CORNER --samples 0`, with
-`--schematic` for the schematic column. The operating-point figures are the same in both views,
-because only capacitance is extracted.
+`sim BENCH CORNER` is `signoff sim signoff/vco.toml BENCH --corner CORNER --samples 0`, and the
+schematic column is the same run in `make schematic`. The operating-point figures are the same in
+both views, because only capacitance is extracted.
 
-Every row that is missed or not built stands in `signoff/pending` with its reason, and so does
-every part of the specification that is not built yet (the model and its fault, the rule
-script, the datasheet) and every figure of the plan that is not reached. The design notes in
+Every row that is missed stands in `signoff/pending` with its reason, and so does every figure
+of the plan that is not reached. Every part of the specification is built. The design notes in
 `doc/design_notes.rst` give the sizing, the budgets as built, the attempts on missed figures
 and each design failure, and `doc/design_review.rst` the review findings with the run that
 covers each.
 
 ## Plots
 
-The plots are made by `make plots`, which reruns the benches that feed them on the drawn blocks.
+The plots are made by `make curves` (the tuning curves) and `make plots` (the rest), which rerun
+the benches that feed them on the drawn blocks. The datasheet shows them with their captions.
+
+![Tuning curves](doc/plots/curves.png)
+
+`doc/plots/curves.png`: every band from the model at the five corners, with the transistor points
+of the same model bench run over them, and the model's error at each point (`make curves`,
+which runs `signoff sim signoff/vco.toml model` at every corner on the drawn blocks).
+
+![Start-up](doc/plots/startup.png)
+
+`doc/plots/startup.png`: the envelope of the tank differential voltage from the supply edge at
+slow_cold, code 0 at 0.1 V, for the nominal run and the spread of the 30 mismatch samples, with
+their 90% points (`signoff sim signoff/vco.toml startup --corner slow_cold --samples 30`, drawn
+blocks).
+
+![Swing](doc/plots/swing.png)
+
+`doc/plots/swing.png`: the differential tank swing in code 0 at 0.1 V and in code 3 at 1.0 V
+against the supply from 1.08 to 1.32 V, with VDDO moved with VDD, at every corner, against the
+600 mVpp floor of swing_slow (`signoff sim signoff/vco.toml steady --corner CORNERS --samples 0
+--at vdd=V --at vddo=V` for each supply, drawn blocks).
 
 ![Core layout](doc/plots/core_layout.png)
 
@@ -143,25 +172,14 @@ The plots are made by `make plots`, which reruns the benches that feed them on t
 capacitors sit in the four corners, the ABBA rows of the pairs in the middle with the
 pseudo-resistances on either side, the NMOS below and the PMOS above.
 
-![Start-up](doc/plots/startup.png)
-
-`doc/plots/startup.png`: the tank differential voltage from the supply edge and the 1 mV seed
-at code 0 and 0.1 V (`signoff sim signoff/vco.toml startup --corner typical` and `--corner
-slow_cold`, drawn blocks).
-
-![Bands](doc/plots/bands.png)
-
-`doc/plots/bands.png`: each band from 0.1 to 1.0 V at typical, slow_cold and fast_cold
-(`signoff sim signoff/vco.toml bands --corner CORNER`, drawn blocks), against the 4.8 and
-5.2 GHz limits.
-
 ## Tools
 
 The sign-off command `signoff` must be on the PATH, with ngspice, Magic, netgen, KLayout and
 the IHP SG13G2 kit under `$PDK_ROOT`, and a Python with the klayout module at `$PYTHON_EXE`. It
 judges every row at every corner and prints a verdict on its last line. Only `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
-Tcl 8.6 with tcllib runs the measurement scripts.
+Tcl 8.6 with tcllib runs the measurement scripts, Icarus Verilog and Verilator run the model, and
+gnuplot draws the plots (installed by the plot targets, not by CI).
 
 ## Commands
 
@@ -170,26 +188,34 @@ On a fresh machine, each of these first installs any Debian package that is miss
 ```
 make layout     # GDS and the project's own extraction of the core, varactor and bank
 make typical    # the VCO at typical: mid-band frequency and the swing at the divider
-make test       # layout, measurement tests, then signoff run on every configuration in signoff/
+make rules      # the project's own LU.b and wide-line spacing figures on the three drawn blocks
+make test       # layout, measurement, model and rule-script tests, make rules, then signoff run
+                # on every configuration in signoff/
 ```
 
-`make test` ends with one line `N passed, N failed`, counting the known-answer tests and one
-item for each sign-off configuration. A known-answer case that fails but is listed in
-`tests/known_misses.txt` is counted as failed and does not fail the run. `make crossings` runs the
-short benches at the crossings of the ranges and `make characterise` the device and block sweeps
-under `benches/characterise/`, both outside CI. CI runs `bash .ci/run`, which calls `make test`
-and prints its own wall time: 18 min 5 s on 8 cores in the last clean-clone run of `.ci/run`
-(83 passed, 7 failed of which 7 are listed known misses, SIGNOFF OPEN for vco with model_frequency
-pending, SIGNOFF PASS for the three drawn blocks). The drawn figures above are from that run.
+`make test` ends with one line `N passed, N failed`, counting the known-answer tests of the
+measurement scripts, the model testbench with its bad parameter files, the rule script's cases on
+generated GDS, `make rules` and one item for each sign-off configuration. A known-answer case
+that fails but is listed in `tests/known_misses.txt` is counted as failed and does not fail the
+run. Outside CI, `make crossings` runs the short benches at the crossings of the ranges, `make
+schematic` every bench with every block from its schematic, `make curves` the model bench at every
+corner and its plot, `make plots` the other plots, and `make characterise` the device and block
+sweeps under `benches/characterise/`.
+
+CI runs `bash .ci/run`, which calls `make test` and prints its own wall time. The release run of
+`signoff/vco.toml` alone took 58 min 31 s on seven cores (273 core-minutes), half of it in the
+fault runs, so CI takes about an hour on 8 cores, over its 30-minute aim but within its
+120-minute limit. On a 2-core machine it would take over two hours.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | one block a file, and the top level |
-| layout/ | one Magic script for each drawn block, and the shared flat extraction |
-| benches/ | ngspice decks for signoff, the loop gain and phase-noise estimates, the crossings and the characterisation sweeps |
+| layout/ | one Magic script for each drawn block, the shared flat extraction and the rule script |
+| benches/ | ngspice decks for signoff, the model bench and its comparison top, the loop gain and phase-noise estimates, the crossings and the characterisation sweeps |
+| model/ | the real-number SystemVerilog model |
 | meas/ | Tcl measurement scripts that read what the decks write |
-| tests/ | known-answer tests (tests/cases is written by tests/gen_cases.tcl) and the planted faults |
+| tests/ | known-answer tests (tests/cases is written by tests/gen_cases.tcl, but for tests/cases/model), the model testbench, the rule script's tests with their GDS generator, and the planted faults |
 | signoff/ | configurations, the locked limits and corners, and the pending list |
-| doc/ | design notes, design review and plots |
+| doc/ | datasheet, design notes, design review and plots |
