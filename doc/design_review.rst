@@ -105,8 +105,8 @@ where every block is simulated from its schematic, and "CI" is ``signoff run`` i
      - Over budget. The model bench takes 13 to 15 minutes a corner on one core and runs at
        every corner twice, once with its fault. ``signoff run signoff/vco.toml --release`` took
        273 core-minutes, 58.5 minutes on seven cores, half of it in the fault runs, which signoff
-       gives three cores each. CI fits the 120-minute limit on 8 cores (README) but would not on
-       2 cores
+       gives three cores each. CI took 50 min 44 s on 8 cores, within the 120-minute limit, and
+       would not fit it on 2 cores
    * - DR12
      - A mismatch sample that never starts, or settles at 50 mVpp, passes the start-up row on its
        t90 alone.

@@ -202,10 +202,11 @@ schematic` every bench with every block from its schematic, `make curves` the mo
 corner and its plot, `make plots` the other plots, and `make characterise` the device and block
 sweeps under `benches/characterise/`.
 
-CI runs `bash .ci/run`, which calls `make test` and prints its own wall time. The release run of
-`signoff/vco.toml` alone took 58 min 31 s on seven cores (273 core-minutes), half of it in the
-fault runs, so CI takes about an hour on 8 cores, over its 30-minute aim but within its
-120-minute limit. On a 2-core machine it would take over two hours.
+CI runs `bash .ci/run`, which calls `make test` and prints its own wall time: 50 min 44 s on 8
+cores in the last clean-clone run of `.ci/run` (173 passed, 7 failed of which 7 are listed known
+misses, SIGNOFF PASS for all four configurations). That is over the 30-minute aim and within the
+120-minute limit. Half of the vco run is its fault runs, in which the model bench runs again at
+every corner with a share of the cores. On a 2-core machine CI would take over two hours.
 
 ## Layout of the repository
 
