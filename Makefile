@@ -28,10 +28,13 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PD
 DRAWN := vco_core vco_varactor vco_bank
 layout: $(foreach b,$(DRAWN),$(BUILD)/layout/$(b).done)
 
-$(BUILD)/layout/%.done: layout/%.tcl cells/%.spice
+$(BUILD)/layout/%.done: layout/%.tcl cells/%.spice layout/extract.tcl
 	@mkdir -p $(dir $@)
 	$(MAGIC) layout/$*.tcl > $(BUILD)/layout/$*.log 2>&1 || { tail -20 $(BUILD)/layout/$*.log; exit 1; }
 	touch $@
+
+# One block at a time, named from the project's root (make build/layout/vco_bank.done)
+build/layout/%.done: $(BUILD)/layout/%.done ;
 
 # RULES
 # The project's own measurement of LU.b and the wide-line spacing on the drawn blocks
@@ -53,7 +56,7 @@ $(BUILD)/characterise/%.log: benches/characterise/$$(notdir $$*).sp benches/char
 # Each block's short benches at the crossings of the specification's ranges, outside CI. A run that
 # fails keeps its log and is listed, so the record holds failures too.
 CROSSINGS := ss_cold_low ff_hot_low ss_fast_passives ff_slow_passives ss_cold_high
-CROSSING_BENCHES := varactor core_share startup steady output bands
+CROSSING_BENCHES := varactor core_share startup steady output bands stress
 crossings: $(foreach c,$(CROSSINGS),$(foreach b,$(CROSSING_BENCHES),$(BUILD)/crossings/$(c)/$(b).log))
 	@for log in $^; do printf '%s: ' "$$log"; grep -E '^(row|[a-z_]+ [a-z_]+:)' "$$log" | tr '\n' ' '; echo; done
 
@@ -102,18 +105,21 @@ $(BUILD)/plots/swing_%.done: benches/steady.sp meas/steady.tcl $(PLOT_INPUTS)
 
 # SCHEMATIC
 # Every bench at its rows' corners with every block from its schematic, for the datasheet's
-# schematic column. The mismatch sets are left out (--samples 0).
+# schematic column. The mismatch sets are left out (--samples 0). The drawn blocks' tank wiring
+# is added as an estimated load, so that the schematic lands near the drawn frequencies.
 SCHEMATIC_CORES ?= 3
-SCHEMATIC_BENCHES := output startup bands steady pushing varactor core_share loop_gain phase_noise
+SCHEMATIC_BENCHES := output startup bands steady pushing varactor core_share loop_gain phase_noise stress
 schematic: deps
 	@mkdir -p $(BUILD)
 	signoff sim signoff/vco.toml $(SCHEMATIC_BENCHES) --schematic --samples 0 -j $(SCHEMATIC_CORES) \
+	    -D tank_wiring=benches/tank_wiring_schematic.spice \
 	    --out $(BUILD)/schematic > $(BUILD)/schematic.log 2>&1 || echo "FAILED: exit $$?" >> $(BUILD)/schematic.log
 	@grep -E '^(row|FAILED)' $(BUILD)/schematic.log
 
 # MODEL CURVES
-# The model bench at every corner, then the model's tuning curves over its transistor points. A
-# corner that fails keeps its log and stands in the record, and the plot is drawn from the rest.
+# The model bench at every corner, then the model's tuning curves over its transistor points, and
+# the model in Verilator against Icarus at each corner's points. A corner that fails keeps its
+# log and stands in the record, and the plot is drawn from the rest.
 CURVE_CORES ?= 5
 curves: deps layout
 	command -v gnuplot >/dev/null || { apt-get update -q && apt-get install -y -q gnuplot-nox; }
@@ -121,11 +127,13 @@ curves: deps layout
 	signoff sim signoff/vco.toml model --corner $(subst $(eval) ,$(COMMA),$(CORNERS)) --samples 0 \
 	    -j $(CURVE_CORES) --out $(BUILD)/curves/runs > $(BUILD)/curves/model.log 2>&1 \
 	    || echo "FAILED: exit $$?" >> $(BUILD)/curves/model.log
+	tclsh tests/model/simulators.tcl $(BUILD)/curves/runs/spec/model $(BUILD)/curves/verilator "$(CORNERS)" \
+	    > $(BUILD)/curves/simulators.txt 2>&1 || echo "FAILED: exit $$?" >> $(BUILD)/curves/simulators.txt
 	tclsh doc/plots/curves.tcl $(BUILD)/curves/runs/spec/model $(BUILD)/curves "$(CORNERS)" \
 	    || echo "FAILED: some corners have no model result" >> $(BUILD)/curves/record.txt
 	gnuplot -e "data_folder='$(BUILD)/curves'" -e "corner_names='$(CORNERS)'" \
 	    -e "output_file='doc/plots/curves.png'" doc/plots/curves.gp
-	@cat $(BUILD)/curves/record.txt
+	@cat $(BUILD)/curves/record.txt $(BUILD)/curves/simulators.txt
 	@grep -E '^(row|model [a-z_]+:)' $(BUILD)/curves/model.log || true
 
 clean:

@@ -9,6 +9,11 @@ vn drive_n 0 dc {vdd/2} sin({vdd/2} -0.5 5e9)
 rp drive_p tp 1
 rn drive_n tn 1
 
+* CENTRE TAP
+* The tank common mode, through the inductor half
+vct centre 0 {vdd/2}
+rct centre ct 1
+
 * CODE
 * Each bit is driven through a kit inverter whose input flips at 1 ns from the other level, so
 * every run switches the bank into its code.
@@ -18,7 +23,7 @@ vin1 in1 0 pulse({vdd*bit1} {vdd*(1-bit1)} 1n 100p 100p 1 2)
 xdrive0 b0 in0 vdd 0 sg13g2_inv_1
 xdrive1 b1 in1 vdd 0 sg13g2_inv_1
 
-xbank tp tn b0 b1 vdd 0 vco_bank
+xbank tp tn ct b0 b1 vdd 0 vco_bank
 .options method=gear reltol=1e-4
 
 .control
@@ -26,13 +31,13 @@ set num_threads=1
 save v(tp) v(tn) i(vp) i(vn)
 let omega = 2*pi*5e9
 
-* Fundamental of the current over ten whole cycles after 30 ns, when the plates have settled
-* through their bias resistors
+* Fundamental of the current over ten whole cycles after 60 ns, when the bit filters and the
+* plates have settled
 foreach code 0 1 2 3
   alterparam bit0 = $code%2
   alterparam bit1 = floor($code/2)
   reset
-  tran 2p 32n 30n 2p
+  tran 2p 62n 60n 2p
   linearize v(tp) v(tn) i(vp) i(vn)
   let last = length(time) - 1
   let phase = omega*time

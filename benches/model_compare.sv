@@ -8,6 +8,7 @@ module model_compare;
   localparam real READY_TIMEOUT_PS = 1.0e6;  // 1 us
   localparam real EDGE_TIMEOUT_PS = 1.0e6;
   localparam real SUPPLY_EDGE_PS = 100.0;
+  localparam real BANK_SETTLE_PS = 100.0e3;  // beyond the bank's delay at every corner
 
   real vtune = 0.0;
   real vdd = 0.0;
@@ -32,48 +33,58 @@ module model_compare;
   );
 
   // POINTS
+  // Each line of a points file is 'code vtune vdd'. The start-up file is optional.
   int point_codes[$];
   real point_vtunes[$];
   real point_vdds[$];
+  int startup_codes[$];
+  real startup_vtunes[$];
+  real startup_vdds[$];
   string points_file;
+  string startups_file;
 
-  task automatic read_points;
+  int codes[$];
+  real tunes[$];
+  real supplies[$];
+
+  task automatic read_points(input string path);
     string line;
     string token;
     int handle;
     int line_number = 0;
     real vtune_value;
     real vdd_value;
-    if (!$value$plusargs("points=%s", points_file))
-      $fatal(1, "model_compare: no +points=FILE plusarg names the points file");
-    handle = $fopen(points_file, "r");
-    if (handle == 0) $fatal(1, "model_compare: cannot open points file %s", points_file);
+    codes.delete();
+    tunes.delete();
+    supplies.delete();
+    handle = $fopen(path, "r");
+    if (handle == 0) $fatal(1, "model_compare: cannot open points file %s", path);
     while ($fgets(line, handle) > 0) begin
       line_number++;
       if (word_count(line) == 0) continue;
       if (word_count(line) != 3)
-        $fatal(1, "model_compare: %s line %0d: %0d words, 'code vtune vdd' expected", points_file,
+        $fatal(1, "model_compare: %s line %0d: %0d words, 'code vtune vdd' expected", path,
                line_number, word_count(line));
       token = word(line, 0);
       if (token != "0" && token != "1" && token != "2" && token != "3")
-        $fatal(1, "model_compare: %s line %0d: code '%s' is not 0, 1, 2 or 3", points_file,
+        $fatal(1, "model_compare: %s line %0d: code '%s' is not 0, 1, 2 or 3", path,
                line_number, token);
-      point_codes.push_back(token.atoi());
+      codes.push_back(token.atoi());
       for (int i = 1; i <= 2; i++) begin
         token = word(line, i);
         if (!is_number(token))
-          $fatal(1, "model_compare: %s line %0d: '%s' is not a number", points_file, line_number,
+          $fatal(1, "model_compare: %s line %0d: '%s' is not a number", path, line_number,
                  token);
       end
       token = word(line, 1);
       void'($sscanf(token, "%f", vtune_value));
       token = word(line, 2);
       void'($sscanf(token, "%f", vdd_value));
-      point_vtunes.push_back(vtune_value);
-      point_vdds.push_back(vdd_value);
+      tunes.push_back(vtune_value);
+      supplies.push_back(vdd_value);
     end
     $fclose(handle);
-    if (point_codes.size() == 0) $fatal(1, "model_compare: %s holds no point", points_file);
+    if (codes.size() == 0) $fatal(1, "model_compare: %s holds no point", path);
   endtask
 
   // EDGES
@@ -104,29 +115,56 @@ module model_compare;
     b0 = code[0];
   endtask
 
-  // RUN
-  real first_edge_ps;
-  real frequency;
+  // From 0 V with the inputs set, and timed from the supply step
+  real edge_ps;
+  real startup_seconds;
 
-  initial begin
-    read_points();
-
-    // Power up at the first point
-    set_code(point_codes[0]);
-    vtune = point_vtunes[0];
+  task power_up(input int code, input real tune, input real supply);
+    vdd = 0.0;
+    set_code(code);
+    vtune = tune;
     #(SUPPLY_EDGE_PS);
-    vdd = point_vdds[0];
+    edge_ps = $realtime;
+    vdd = supply;
     fork
       wait (ready === 1'b1);
       #(READY_TIMEOUT_PS);
     join_any
     disable fork;
-    if (ready !== 1'b1) $fatal(1, "model_compare: READY did not rise within 1 us of the supply edge");
-    $display("startup_s = %.9e", ($realtime - SUPPLY_EDGE_PS) * 1.0e-12);
+    if (ready !== 1'b1)
+      $fatal(1, "model_compare: READY did not rise within 1 us of the supply edge in code %0d at %g V",
+             code, tune);
+    startup_seconds = ($realtime - edge_ps) * 1.0e-12;
+  endtask
+
+  // RUN
+  real first_edge_ps;
+  real frequency;
+
+  initial begin
+    if (!$value$plusargs("points=%s", points_file))
+      $fatal(1, "model_compare: no +points=FILE plusarg names the points file");
+    read_points(points_file);
+    point_codes = codes;
+    point_vtunes = tunes;
+    point_vdds = supplies;
+    if ($value$plusargs("startups=%s", startups_file)) begin
+      read_points(startups_file);
+      startup_codes = codes;
+      startup_vtunes = tunes;
+      startup_vdds = supplies;
+    end
+
+    // Power up at the first point
+    power_up(point_codes[0], point_vtunes[0], point_vdds[0]);
+    $display("startup_s = %.9e", startup_seconds);
 
     last_edge_ps = -1.0;
     for (point_index = 0; point_index < point_codes.size(); point_index++) begin
-      set_code(point_codes[point_index]);
+      if (point_index > 0 && point_codes[point_index] != point_codes[point_index - 1]) begin
+        set_code(point_codes[point_index]);
+        #(BANK_SETTLE_PS);
+      end
       vtune = point_vtunes[point_index];
       vdd = point_vdds[point_index];
       repeat (SETTLE_PERIODS) next_rising_edge();
@@ -137,6 +175,13 @@ module model_compare;
                point_index, point_codes[point_index], vtune, frequency, core_current, amplitude);
     end
     $display("points = %0d", point_codes.size());
+
+    foreach (startup_codes[i]) begin
+      power_up(startup_codes[i], startup_vtunes[i], startup_vdds[i]);
+      $display("startup %0d code %0d vtune %.9e startup_s %.9e amplitude_vpp %.9e", i,
+               startup_codes[i], startup_vtunes[i], startup_seconds, amplitude);
+    end
+    $display("startups = %0d", startup_codes.size());
     $finish;
   end
 

@@ -24,7 +24,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set pairs = ( 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 )
-set gates = ( v(xvco.xcore.gate_n1) v(xvco.xcore.bias_n) v(xvco.xcore.gate_n2) v(xvco.xcore.gate_p1) v(xvco.xcore.bias_p) v(xvco.xcore.gate_p2) v(xvco.xvaractor.gate_p) v(xvco.xvaractor.gate_n) )
+* AC-COUPLED NODES
+* Each node and its bias node, as meas/settling.tcl reads them in bias_pairs; change both together.
+set core = ( v(xvco.xcore.gate_n1) v(xvco.xcore.bias_n) v(xvco.xcore.gate_n2) v(xvco.xcore.gate_p1) v(xvco.xcore.bias_p) v(xvco.xcore.gate_p2) v(xvco.xvaractor.gate_p) v(xvco.xvaractor.gate_n) )
+set bank = ( v(xvco.xbank.cell0_p) v(xvco.xbank.plate_bias0) v(xvco.xbank.cell0_n) v(xvco.xbank.cell1_p) v(xvco.xbank.plate_bias1) v(xvco.xbank.cell1_n) v(xvco.xbank.cell2_p) v(xvco.xbank.cell2_n) )
+set buffer = ( v(xvco.xbuffer.gate_p) v(xvco.ct) v(xvco.xbuffer.gate_n) )
+set gates = ( $core $bank $buffer )
 let supply = @vdd[dc]
 let supply_out = @vddo[dc]
 save v(xvco.tp) v(xvco.tn) $gates

@@ -32,8 +32,8 @@ foreach pair $pairs
 end
 
 * POWER-UP
-save v(xvco.tp) v(xvco.tn)
+save v(xvco.tp) v(xvco.tn) v(vdd_source)
 tran 5p 300n uic
-wrdata startup.txt v(xvco.tp) v(xvco.tn)
+wrdata startup.txt v(xvco.tp) v(xvco.tn) v(vdd_source)
 .endc
 .end

@@ -1,4 +1,4 @@
-Steady oscillation: swing, core current and imbalance at both tuning extremes
+Steady oscillation: swing, core current and imbalance at both tuning extremes, settled
 .include $ROOT/cells/vco.spice
 .include $ROOT/benches/fixture.spice
 
@@ -18,9 +18,6 @@ xvco vdd_pin vddo_pin 0 vtune b1 b0 outp outn vco
 * A differential kick right after the operating point, leaving the common mode where it settled
 iseed xvco.tn xvco.tp dc 0 pulse(0 400u 10p 10p 10p 100p 1)
 .options method=gear reltol=1e-4
-.save v(xvco.tp) v(xvco.tn) i(vdd) v(xvco.xcore.sn) v(xvco.xcore.sp) v(xvco.ct) v(vdd_pin)
-+ v(xvco.xcore.gate_n1) v(xvco.xcore.gate_n2) v(xvco.xcore.gate_p1) v(xvco.xcore.gate_p2)
-+ v(xvco.xcore.bias_n) v(xvco.xcore.bias_p)
 
 .control
 set num_threads=1
@@ -28,6 +25,14 @@ set wr_singlescale
 set wr_vecnames
 set pairs = ( 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 )
 let supply = @vdd[dc]
+
+* AC-COUPLED NODES
+* Each node and its bias node, as meas/settling.tcl reads them in bias_pairs; change both together.
+set core = ( v(xvco.xcore.gate_n1) v(xvco.xcore.bias_n) v(xvco.xcore.gate_n2) v(xvco.xcore.gate_p1) v(xvco.xcore.bias_p) v(xvco.xcore.gate_p2) v(xvco.xvaractor.gate_p) v(xvco.xvaractor.gate_n) )
+set bank = ( v(xvco.xbank.cell0_p) v(xvco.xbank.plate_bias0) v(xvco.xbank.cell0_n) v(xvco.xbank.cell1_p) v(xvco.xbank.plate_bias1) v(xvco.xbank.cell1_n) v(xvco.xbank.cell2_p) v(xvco.xbank.cell2_n) )
+set buffer = ( v(xvco.xbuffer.gate_p) v(xvco.ct) v(xvco.xbuffer.gate_n) )
+set gates = ( $core $bank $buffer )
+save v(xvco.tp) v(xvco.tn) i(vdd) v(xvco.xcore.sn) v(xvco.xcore.sp) v(vdd_pin) $gates
 
 * KIT VARICAP SUBSTRATE DIODE
 * Its card has a 0.1 V built-in potential, which ngspice's default temperature update drives
@@ -53,41 +58,15 @@ echo "pair_vds_n_mv = $&vds_n"
 echo "pair_vsd_p_mv = $&vsd_p"
 echo "gate_boost_n_mv = $&boost_n"
 echo "gate_boost_p_mv = $&boost_p"
-tran 2p 40n
-wrdata steady_c0_lo.txt v(xvco.tp) v(xvco.tn) i(vdd)
+tran 2p 50n
+wrdata steady_c0_lo.txt v(xvco.tp) v(xvco.tn) i(vdd) $gates
 
 * CODE 3 AT 1.0 V
 alter vb1 dc = 0
 alter vb0 dc = 0
 alter vtune dc = 1.0
-tran 2p 40n
-wrdata steady_c3_hi.txt v(xvco.tp) v(xvco.tn) i(vdd)
+tran 2p 50n
+wrdata steady_c3_hi.txt v(xvco.tp) v(xvco.tn) i(vdd) $gates
 
-* OXIDE PEAK
-* Largest Vgs, Vgd and gate-to-body voltage of every core device over the last 5 ns. The pseudo-
-* resistances and replicas stay well below the pairs, whose coupled gates swing beyond the rails.
-let gn1 = abs(v(xvco.xcore.gate_n1))
-let gn2 = abs(v(xvco.xcore.gate_n2))
-let gp1 = abs(v(vdd_pin) - v(xvco.xcore.gate_p1))
-let gp2 = abs(v(vdd_pin) - v(xvco.xcore.gate_p2))
-let gdn1 = abs(v(xvco.xcore.gate_n1) - v(xvco.tp))
-let gdn2 = abs(v(xvco.xcore.gate_n2) - v(xvco.tn))
-let gdp1 = abs(v(xvco.xcore.gate_p1) - v(xvco.tp))
-let gdp2 = abs(v(xvco.xcore.gate_p2) - v(xvco.tn))
-let gsn = abs(v(xvco.xcore.gate_n1) - v(xvco.xcore.sn))
-let gsp = abs(v(xvco.xcore.sp) - v(xvco.xcore.gate_p1))
-let pseudo_n = abs(v(xvco.ct))
-let pseudo_p = abs(v(vdd_pin) - v(xvco.ct))
-let pseudo_nd = abs(v(xvco.ct) - v(xvco.xcore.sn))
-let pseudo_pd = abs(v(xvco.xcore.sp) - v(xvco.ct))
-let replica_n = abs(v(xvco.xcore.bias_n))
-let replica_p = abs(v(vdd_pin) - v(xvco.xcore.bias_p))
-let late = time ge 35n
-let peak = 0
-foreach stress gn1 gn2 gp1 gp2 gdn1 gdn2 gdp1 gdp2 gsn gsp pseudo_n pseudo_p pseudo_nd pseudo_pd replica_n replica_p
-  let stress_peak = vecmax($stress * late)
-  let peak = (peak + stress_peak + abs(peak - stress_peak)) / 2
-end
-echo "oxide_peak_v = $&peak"
 .endc
 .end

@@ -2,13 +2,15 @@
 * BLOCKS
 xcore tp tn ct vdd vss vco_core
 xvaractor tp tn vtune vss vco_varactor
-xbank tp tn b0 b1 vdd vss vco_bank
-xbuffer tp tn outp outn vddo vss vco_buffer
+xbank tp tn ct b0 b1 vdd vss vco_bank
+xbuffer tp tn ct outp outn vddo vss vco_buffer
 xinductor tp tn ct vco_inductor
 
 * ESTIMATED INTERCONNECT
-* Tank routing between the drawn blocks and the inductor, 15 fF on each side
-cwiretp tp vss 15f
-cwiretn tn vss 15f
+* Tank routing between the drawn blocks and the inductor, 15 fF on each side. tank_wiring adds
+* the drawn blocks' own tank wiring where they are simulated from their schematics, and is zero
+* where their extraction brings it.
+cwiretp tp vss {15f + tank_wiring}
+cwiretn tn vss {15f + tank_wiring}
 cwirect ct vss 5f
 .ends vco

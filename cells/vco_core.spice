@@ -15,11 +15,13 @@ xmp1 tp gate_p1 sp vdd sg13_lv_pmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u
 xmp2 tn gate_p2 sp vdd sg13_lv_pmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 
 * GATE COUPLING
-* 15 x 15 um, 340 fF: five times the 67 fF that an NMOS gate shows over a cycle at typical
-xcouple_n1 tn gate_n1 cap_cmim w=15u l=15u
-xcouple_n2 tp gate_n2 cap_cmim w=15u l=15u
-xcouple_p1 tn gate_p1 cap_cmim w=15u l=15u
-xcouple_p2 tp gate_p2 cap_cmim w=15u l=15u
+* 12.1 x 12.1 um, 220 fF, 3.3 times the 67 fF that an NMOS gate shows over a cycle at typical.
+* The gates take 0.77 of the tank swing, which holds the oxide under 1.32 V at ss, 1.32 V, -40 C,
+* where the replica bias is highest; 340 fF gave 1.342 V there and 250 fF 1.309 V.
+xcouple_n1 tn gate_n1 cap_cmim w=12.1u l=12.1u
+xcouple_n2 tp gate_n2 cap_cmim w=12.1u l=12.1u
+xcouple_p1 tn gate_p1 cap_cmim w=12.1u l=12.1u
+xcouple_p2 tp gate_p2 cap_cmim w=12.1u l=12.1u
 
 * GATE BIAS RESISTORS
 * 10 kohm: the four load the tank by about 4%, and with the coupling they settle differentially

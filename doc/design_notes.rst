@@ -101,6 +101,44 @@ is hold the tank common mode: with the gates on a fixed voltage the pairs' drain
 three times as far across the samples. The runs were ``sim steady typical --samples 30
 --schematic`` on the project and on the scratch copy.
 
+Device stress
+-------------
+
+Every sg13_lv device keeps its gate-to-drain, gate-to-source and gate-to-body voltage at or under
+1.32 V. The stress bench powers the VCO from a 100 ps supply edge in code 3 at 1.0 V, changes to
+code 0 at 40 ns and back to code 3 at 55 ns, and ``meas/stress.tcl`` takes the largest of the
+three voltages over the 70 ns for every device of the macro: the pairs, replicas and
+pseudo-resistances of the core, the bank's switches, pass gates, pull-downs and inverters, and
+the buffer pair. Row oxide_peak reads it at the fast corners, where the swing is largest, and row
+oxide_peak_slow_mismatch over 30 samples at slow silicon, 1.32 V and -40 C, where the replicas
+hold the pair gates furthest beyond ct.
+
+==========  =========================  =========================  =========================
+Group       fast_cold                  fast_hot                   slow_cold, 1.32 V, 30 samples
+==========  =========================  =========================  =========================
+Core        1.169 V                    1.096 V                    STRESS_SC_CORE
+Bank        1.318 V                    1.317 V                    STRESS_SC_BANK
+Buffer      1.247 V                    1.171 V                    STRESS_SC_BUFFER
+==========  =========================  =========================  =========================
+
+(STRESS_SOURCE.) Three changes brought every group under the limit.
+
+- The bank's off plates sat at VDD through 51 kohm and followed 76% of the tank swing against a
+  gate at 0 V, so the off switches carried 1.85 V from gate to drain at fast_cold. Their plates
+  now sit on ct, the middle of their swing (see Band bank), and the off switches carry 1.07 to
+  1.13 V. The bank's figure is now set by devices whose gate sits on one rail with the body on
+  the other: the pass PMOS of an off cell and the inverters. 1.318 V is the supply less the 2 mV
+  by which the trim holds each switch gate inside the rail, the same stress as any sg13_lv
+  inverter on a 1.32 V rail.
+- At slow silicon, 1.32 V and -40 C the core read 1.334 to 1.351 V over 30 samples with 340 fF of
+  coupling, where the replica bias is largest. The coupling was cut to 220 fF, so the gates take
+  0.77 of the swing instead of 0.835 (1.342, 1.309 and 1.293 V at 340, 250 and 220 fF in the first
+  sample, scratch runs of the stress bench at slow_cold and 1.32 V).
+- The buffer's gates sat on tp and tn, so Mb1 reached 1.333 V from gate to drain once the bank
+  was fixed: its drain rises to VDDO while its gate is at the tank's trough. Its gates are now
+  AC-coupled from the tank through 250 fF and biased on ct through 10 kohm, which gives 0.88 of the
+  swing and keeps the gate's mean at ct.
+
 Start-up margin
 ---------------
 
@@ -129,22 +167,26 @@ Bias time constants
 
 Every AC-coupled node on the tank returns to its bias through rppd. The time constants below are
 computed from the element values, with rppd 1.11 and cap_cmim 1.10 times typical at slow_hot, the
-effective gate capacitance from the gate swing of a typical run (67 fF behind 340 fF, a coupling
-ratio of 0.835), and the replica node resistance from its gm at the operating point.
+effective gate capacitance from the gate swing of a typical run (67 fF behind 220 fF, a coupling
+ratio of 0.77), and the replica node resistance from its gm at the operating point.
 
 =======================================  ==============================  =========  ==========
 Node                                     Devices                         typical    slow_hot
 =======================================  ==============================  =========  ==========
 Varactor gates                           3.39 kohm, 1.84 pF + 0.37 pF    7.5 ns     9.0 ns
-Core gates, differential                 9.8 kohm, 340 fF + 67 fF        4.0 ns     4.8 ns
-Core gates, common mode with replica     9.8 kohm + 2 x 2.9 kohm         6.3 ns     8.1 ns
+Core gates, differential                 9.8 kohm, 220 fF + 67 fF        2.8 ns     3.4 ns
+Core gates, common mode with replica     9.8 kohm + 2 x 2.9 kohm         4.5 ns     5.7 ns
+Buffer gates                             10 kohm, 250 fF + 34 fF         2.8 ns     3.4 ns
+Bank plates, off, through ct          39 kohm, about 200 fF            8 ns       9.8 ns
 =======================================  ==============================  =========  ==========
 
-The varactor gates and the differential mode of the core gates meet the plan's 10 ns and 5 ns.
-The common mode of the core gates sees the replica's own 2.9 kohm (3.7 kohm at slow_hot) as
-well, and misses 5 ns. Lowering it would need about four times the replica current, or a
-coupling ratio under the plan's five. The start-up rows, which that budget protects, pass at both
-slow corners, and the miss is listed.
+The bank plates' figure at typical is read from their rise after a change to code 3 (the model
+bench's bank_delay run at typical), and scaled for slow_hot. The varactor gates, the bank plates,
+the buffer gates and the differential mode of the core gates meet the plan's 10 ns and 5 ns. The common mode of the core gates sees the replica's own 2.9 kohm (3.7 kohm at
+slow_hot) as well, and misses 5 ns at slow_hot. The coupling was cut from 340 to 220 fF for the
+oxide (see Device stress), which shortened every core-gate constant by a third but left the
+common mode 0.7 ns over. The start-up rows, which that budget protects, pass at both slow
+corners, and the miss is listed.
 
 In the frequency benches the whole-period average across the varactor bias resistors decays with
 about 11 ns, because the tank common mode itself settles at that pace as the swing grows. The
@@ -157,9 +199,8 @@ Tank and bands
 The inductor model ``cells/vco_inductor.spice`` gives 2.02 nH and Q = 10.0 at 5 GHz and 27 C. The
 varactor is 26 sg13_hv_svaricap pairs (0.5 x 9.74 um) behind two 1.84 pF cap_cmim. As the tank
 sees it at 1.2 Vpp it runs from 203.9 fF at 0.1 V to 139.7 fF at 1.0 V, a 64.2 fF span (``sim
-varactor typical --schematic``). The bank's LSB cell is two 98 fF cap_cmim with a 43.85 um switch
-between them, a 38.5 fF step at 2 Vpp, and the MSB is two LSB cells. A fixed cap_cmim across the
-tank places the bands.
+varactor typical --schematic``). The bank's LSB cell is two cap_cmim in series through a switch,
+and the MSB is two LSB cells (see Band bank). A fixed cap_cmim across the tank places the bands.
 
 We sized the varactor and the bank from the plan's two equations. The span and three LSB steps
 must reach the 166 fF between 585 and 419 fF, and the LSB stays at 0.6 of the span, so the
@@ -177,12 +218,70 @@ fast_hot     4.669 to 5.515 GHz       46.0%
 ===========  =======================  =========
 
 (``sim bands CORNER --schematic`` with that capacitor.) The drawn core, varactor and bank then
-added about 75 fF: 70 fF in code 0 at 0.1 V and 82 fF in code 3 at 1.0 V, from the tank wiring
-(36 fF on each tank node in the core, 9 fF in the varactor, 11 fF in the bank) and from the bank's
-off state, whose switch fingers couple the plates. The fixed capacitor was cut to 55 fF, which
-puts the drawn VCO's code 2 at 0.55 V at 5.054 GHz and its bands at 4.600 to 5.363 GHz at typical
-(``sim output typical``). The schematic alone now runs about 7% high. The figures of record are
-the drawn ones in the README.
+added about 75 fF, from the tank wiring (36 fF on each tank node in the core, 9 fF in the
+varactor, 11 fF in the bank) and from the bank's off state, whose switch fingers couple the
+plates. With the bank rebuilt (see Band bank) the fixed capacitor is 73 fF, which puts the drawn
+VCO's bands at 4.612 to 5.359 GHz at typical with 47.3% least overlap (``sim bands typical``).
+
+The schematic alone then runs high, 4.840 to 5.842 GHz at typical (``sim bands typical
+--schematic`` with no wiring). Its tank is smaller than the drawn one by 54 fF across the tank in
+code 0 at 0.1 V and by 69 fF in code 3 at 1.0 V, the difference being the bank's off state.
+``make schematic`` therefore adds 126 fF to each tank node through the parameter tank_wiring
+(``benches/tank_wiring_schematic.spice``), 63 fF across the tank, which splits the error in
+frequency between the two ends. The drawn runs take tank_wiring from
+``benches/tank_wiring_drawn.spice``, where it is zero, because their extraction holds the wiring.
+With it the schematic's bands land at 4.578 to 5.401 GHz (``sim bands typical --schematic -D
+tank_wiring=benches/tank_wiring_schematic.spice``), from 0.72% below the drawn frequency in code 0
+at 0.1 V to 0.78% above it in code 3 at 1.0 V.
+
+The varactor's gate buses were first drawn on Metal2, 0.8 um wide and about 156 um on each half,
+which put 17.2 ohm in series with each half's gates, 5.7 ohm in effect since the gates are
+spread along the bus. No run saw it, since the varactor's own extraction keeps capacitance only,
+and at slow_hot it added about 4% to the tank loss. The buses are now 1.6 um on Metal2 and
+Metal3 strapped through a via2 strip, 4.3 ohm a half and 1.43 ohm in effect, about 1% of the tank
+loss. The straps add gate capacitance (16.5 to 31.3 fF to VSS, 10.1 to 18.8 fF to VTUNE), which
+the extraction does hold. At slow_hot the drawn loop gain went from 1.252 to 1.239, t90 from 30.5
+to 31.9 ns and the final swing from 1116 to 1093 mVpp (``sim loop_gain slow_hot`` and ``sim
+startup slow_hot`` before and after), because the runs see the added capacitance and not the
+resistance that the strap removed. The remaining 1.43 ohm is left out of the extraction.
+
+Band bank
+---------
+
+Each unit cell is two 93 fF cap_cmim (9.5 x 6.5 um), one from each tank node, in series through an
+NMOS switch of five 8.27 um fingers, about 15 ohm on. The LSB is one cell and the MSB two, each
+on its own switch gate. The cell's two plates return to a plate_bias node through 39 kohm each,
+and that node is what sets the switch's stress.
+
+- An on cell's plate_bias sits at 30 to 45 mV, set by 51 kohm from ct against a 1 um pull-down
+  whose gate is the switch gate. The plates then stay above VSS at the ripple's troughs, so the
+  switch's junctions stay reverse-biased and its gate-to-channel voltage stays under the limit.
+- An off cell's plate_bias is on ct through an 8 um transmission gate, which conducts at
+  mid-supply on either half. The plates swing about ct, the middle of their swing, so the off
+  switch keeps its gate-to-drain voltage near 1.1 V at fast_cold.
+- The switch gates are driven by an inverter four times sg13g2_inv_1 and held by 1.2 pF to VSS
+  and 51 kohm to ct. An on switch couples the tank's second harmonic onto its gate through the
+  channel, and the capacitor shunts it, while the resistor holds the gate 2 to 6 mV inside the
+  rails, so that the gate never passes the rail on a ripple.
+- Each band-code pin is filtered by 51 kohm and 150 fF before its inverter. The kit inverter that
+  drives the pin kicks it about 3.4 mV past its rail at each edge, which the bank's inverter would
+  otherwise see across its oxide at 1.32 V.
+
+The filter and the hold capacitor make the bank slow: the MSB switch gate crosses half the supply
+11.6 ns after the pin does at typical (model bench, bank_delay run), and the plates take another 10 to
+15 ns to reach their new level. At power-up every cell is on (code 0) until the filters charge, so
+the VCO starts in code 0 and moves to its code when the bank does. The band code is a static
+setting of the PLL's calibration, and the model holds the same delay.
+
+The bank draws about 24 uA from VDD through the two trim resistors in every code, and 12 and
+25 uA more through the lift resistors of an on LSB and MSB (from the element values).
+
+The step is set against the varactor's span. It must stay at about 0.6 of the least span, so
+that neighbouring bands overlap by about 40%, and the drawn cell adds junction and wiring
+capacitance on the plates, so the cell was sized on its drawn step at fast_cold. The drawn step
+is 28.0, 32.0 and 36.0 fF at fast_cold, typical and slow_hot (``signoff run
+signoff/vco_bank.toml``), 0.63 of the drawn varactor's 57.4 fF span at slow_hot. In code 3 the
+bank with the fixed capacitor adds 125.5 fF to the tank at typical, and in code 0 221.5 fF.
 
 Supply pushing
 --------------
@@ -216,61 +315,69 @@ divider input (slow_hot, ``sim output slow_hot --schematic``).
 Real-number model
 -----------------
 
-``model/vco_model.sv`` stands in for the transistors in the PLL simulations. Its equations are
-those of the plan:
+``model/vco_model.sv`` stands in for the transistors in the PLL simulations. Its equations:
 
-- f = 1/(2 pi sqrt(L C)) with C = C_fixed + C_bank(code) + C_var(VTUNE, A).
+- f = 1/(2 pi sqrt(L C)) with C = C_fixed + C_bank(code) + C_var(VTUNE, A), moved by the supply
+  through a pushing term about the corner supply.
 - C_var is the small-signal C-V of the varactor as the tank sees it, averaged over the gate swing
   with the describing-function weight 2 sin^2 theta, the gate swinging s A/4 about the well, where
-  s is the share of the tank swing that reaches the gates through the coupling capacitors.
-- The core current is linear in the supply above a knee, the amplitude is (8/pi) I R(f) up to a
-  ceiling proportional to the supply, and the start-up delay is t0 + tau ln(A / 1 mV).
+  s is the share of the tank swing that reaches the gates.
+- Running, the core draws I = k (VDD - V_knee) + a A, and the swing is A = g (8/pi) I R(f, code),
+  solved together, up to 2 VDD. Before it starts the core draws its DC current, a line of its own.
+  R(f, code) comes from two tables, code 3 and code 0, with the bank's loss scaled by the number
+  of cells that are on.
+- The envelope grows at 1/tau = (G R - 1)/(2 R C), with R and C the tank's at the setting and G the
+  pairs' conductance, which moves with the supply. The pairs' bias settles with tau_b, so the
+  swing reaches 90% after (2 R C (ln(A/1 mV) + 0.725) + G R tau_b)/(G R - 1).
 
-f and A depend on each other through R(f), so the model iterates six times. The parameters come
-from the model bench at each corner (``benches/model.tcl``), which simulates the blocks that the
-other benches simulate, extracted where drawn:
+f and A depend on each other through R(f), so the model iterates until the frequency moves by less
+than 1e-10. The swing-averaged C-V is tabulated on a grid of 10 mV in VTUNE and 20 mVpp in swing,
+each node worked out the first time it is needed, so that a VTUNE update costs a look-up. The
+benchmark in ``tests/model`` runs 10,000 VTUNE updates in 2.30 s and 50,000 output edges in
+0.75 s in Icarus, against 51 s for the updates without the table, and the table stays within
+0.01% of the equations over the tuning range.
 
+Start-up is timed from the later of the supply passing the level where the loop gain reaches one
+and the band code becoming known. An unknown code holds READY low and the clocks unknown, and a
+supply that falls under the level arms the start-up again. The bank takes a new code only after
+its own delay, and at power-up it holds code 0, so a start-up in another code grows in code 0
+until the bank changes and in its own code after it, and READY rises no sooner than the bank.
+The model warns below 1.08 V, with VTUNE outside 0.1 to 1.0 V, and where the loop gain is at or
+under one.
+
+The parameters come from the model bench at each corner (``benches/model.tcl``), which simulates
+the blocks that the other benches simulate, extracted where drawn:
+
+- vco_inductor alone, .ac at 100 MHz, for L;
 - vco_varactor alone, .ac at 5 GHz with the well swept from -0.8 to 1.8 V, for C and s;
-- vco_bank alone in each code, driven at the swing and common mode of the whole-VCO run below;
-- the whole VCO in code 3 at 1.0 V, from a 100 ps supply edge with the 1 mV seed for 100 ns.
-  Its last 8 ns give the frequency (with the settle check of the frequency benches), the swing
-  and the current, which set C_fixed, the current slope and the amplitude ceiling. Its envelope
-  growth between 10 mV and a tenth of the final swing gives tau, and its t90 gives t0. Before the
-  transient, .ac at the operating point gives the tank resistance from 4 to 6 GHz with the pairs'
-  negative conductance taken off, and a DC sweep of the supply gives the knee of the current.
+- vco_bank alone in each code at 2 Vpp, for C_bank, and from code 0 to code 3 for its delay;
+- the whole VCO's loop gain in code 0 at 0.1 V at two supplies, for the start level, the code-0
+  tank table and G's supply term;
+- start-ups from the 100 ps supply edge with the 1 mV seed in code 0 at 0.1 V (G from the
+  growth, tau_b from t90) and code 3 at 1.0 V (the code-3 tank table and the DC current);
+- the whole VCO from its operating point in every code at 0.1, 0.25, 0.4, 0.55, 0.7, 0.85 and
+  1.0 V, two of which fix C_fixed, k, V_knee, a and g, and code 2 at 0.55 V 50 mV either side of
+  the corner supply for the pushing.
 
-The bench then runs the whole VCO in every code at 0.1, 0.25, 0.55, 0.85 and 1.0 V (60 ns from
-the operating point, window 52 to 60 ns, settle check as in the frequency benches) and a second
-start-up in code 0 at 0.1 V, and compares the model in Icarus and in Verilator at the same points.
+The model is then run in Icarus at the same points and start-ups, and rows model_frequency,
+model_current, model_amplitude and model_startup hold it within 1%, 5% and 10% of the transistors
+and within 20% or 3 ns, whichever is larger, on the start-up delay. The code-1 points run first,
+since a crossed band code moves them furthest, and the bench stops at the first point over the
+frequency limit. The Verilator comparison runs in ``make curves``.
 
-The first comparison, a scratch average of the C-V over the swing without the weight against the
-points of ``sim bands typical``, read up to 0.37% high at the bottom of each band. With the
-describing-function weight the error was under 0.1% there.
+The fits are held by known answers in ``tests/model``: ``fit_test.tcl`` gives the bench's own
+fitting steps synthetic envelopes of known tau and delay and closed-form points, and the
+testbench runs the model on a hand-written parameter file with flat tables, where frequency,
+current, swing and start-up delay have closed forms. On a scratch copy a doubled slope or
+time constant fails in each place where it could be doubled: doubling the running-current slope
+that the bench fits fails ``running_slope`` in ``fit_test.tcl``, doubling the fitted envelope time
+constant fails ``envelope_fast`` and ``envelope_slow``, and doubling the model's own current slope
+or its start-up time constant (2 R C written as 4 R C) fails 5 and 6 known-answer checks of the
+testbench with ``flat.params``.
 
-Results of ``make curves`` (the model bench at every corner, drawn blocks):
+Results of the model bench at every corner (MODEL_SOURCE):
 
-==========  ==========  ===========  ===========  ==================  ==========
-Corner      Frequency   Current      Amplitude    Start-up, code 0    C_fixed
-            worst       worst        worst        model / VCO
-==========  ==========  ===========  ===========  ==================  ==========
-typical     0.064%      9.9%         7.5%         3.8 / 6.8 ns        167.7 fF
-slow_cold   0.126%      9.5%         9.9%         7.8 / 15.6 ns       162.6 fF
-slow_hot    0.203%      4.2%         5.5%         11.0 / 33.4 ns      161.4 fF
-fast_cold   0.112%      9.2%         2.9%         1.9 / 2.5 ns        176.3 fF
-fast_hot    0.114%      9.2%         3.4%         2.5 / 3.6 ns        171.2 fF
-==========  ==========  ===========  ===========  ==================  ==========
-
-The frequency follows the transistors within 0.21% at every point, against the 1% limit. Icarus
-and Verilator print the same frequencies to nine digits. The other three figures are printed
-without a limit, and the model is weaker there:
-
-- The model's current depends on the supply alone. The transistors draw up to 10% more in
-  code 0 than in code 3, where the model is calibrated.
-- The amplitude is set by the rails in the calibration run at every corner, and the model then
-  lowers it at lower frequencies through R(f). The transistors' swing falls less than that.
-- The start-up delay takes tau from code 3, where the loop gain is highest. In code 0 at 0.1 V
-  the envelope grows more slowly, so the model starts early by 0.6 to 22 ns, most at slow_hot. A PLL simulation that needs the start-up time should add the
-  difference or use the startup row's 34.9 ns.
+MODEL_TABLE
 
 Crossings
 ---------
@@ -325,6 +432,36 @@ Design failures
   ran twice as slow as its schematic, from 450 capacitors under 0.1 fF (8 fF in all) on its
   resistor bodies and bit lines. The own extraction leaves out capacitors under 0.1 fF, after
   which the drawn VCO runs as fast as the schematic.
+
+- **Bank switches over the oxide limit.** The off plates sat at VDD through 51 kohm and followed
+  76% of the tank swing, 1.85 V from gate to drain at fast_cold, and the oxide row listed core
+  devices only. Fix: off plates on ct, on plates lifted off VSS, and every sg13_lv device in the
+  stress bench's table (see Device stress and Band bank).
+- **On plates below VSS.** With an on cell's plates pulled to exactly VSS the ripple took them
+  below it, forward-biasing the switch junctions. Fix: 51 kohm from ct against a 1 um pull-down,
+  which holds them at 30 to 45 mV.
+- **Ripple on an on switch gate.** The on switch couples the tank's second harmonic through its
+  channel onto its gate, which then passed the rail. Fix: 1.2 pF hold capacitor and 51 kohm to ct
+  on each switch gate.
+- **Kicks past the rail at the bank's inputs.** The kit inverter that drives a band-code pin kicks
+  it about 3.4 mV past its rail at each edge, and the bank's own inverter, four times
+  sg13g2_inv_1, kicked its output through its Miller capacitance. Either is enough to pass 1.32 V
+  with the supply at 1.32 V. Fix: 51 kohm and 150 fF before each inverter, and the hold capacitor
+  on its output. The stress bench drives the band code, a static setting, with 1 ns edges, since
+  a 100 ps edge kicks a kit inverter's output about 30 mV past its rail.
+- **Slow off plates.** 2 um pass devices were too resistive for the off plates to settle within a
+  frequency run. Fix: 8 um transmission gates.
+- **Core oxide at slow silicon and 1.32 V.** The core read 1.334 to 1.351 V over 30 samples at
+  slow_cold with the supplies at 1.32 V. Fix: coupling cut from 340 to 220 fF.
+- **Buffer gate-to-drain at 1.333 V.** Once the bank was fixed, Mb1, its gate on tn, was the worst
+  device. Fix: buffer gates AC-coupled through 250 fF and biased on ct.
+- **Start-up script assumed the supply edge at 0.** Fix: the script finds the edge in the
+  record's supply column, and a record whose supply is up from its first sample fails.
+- **Model start-up four times early in code 3.** With the growth rate taken from the tank, the
+  model started in 4.6 ns in code 3 at 1.0 V against the transistors' 11.9 ns at typical, because
+  the bank holds every cell on until its input filters charge, and the VCO starts in code 0 and
+  then moves. Fix: the model bench measures the bank's delay and the model holds code 0 for that
+  long from power-up.
 
 Attempts on missed limits
 -------------------------

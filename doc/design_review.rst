@@ -238,3 +238,110 @@ where every block is simulated from its schematic, and "CI" is ``signoff run`` i
      - Every bias R C sized at slow_hot
      - the time-constant table in the design notes
      - Sized at slow_hot; the core gates' common mode misses, as DR20
+
+The drawn macro was then reviewed as a whole: every netlist, layout script, bench, measurement
+script, configuration, the model with its testbench, and the documents, with scratch runs of what
+they pointed at. Its findings are DR29 to DR37. The plan's changes for them were read once more,
+with only the specification and the plan, and DR41 came from that reading. DR36 concerns the
+shared bias and stands open in ``signoff/pending`` until that bias is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 23 20 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result now
+   * - DR29
+     - The bank's off switches carried 1.85 V gate-to-drain at fast_cold, code 3 at 1.0 V: the off
+       plates sat at VDD through 51 kohm and followed 76% of the tank swing against a gate at
+       0 V. The oxide row listed core devices only and read 1.218 V.
+     - high
+     - Off plates biased from ct, on plates held near VSS, switch gates held inside the rails,
+       bank redrawn with its nets labelled; the oxide row lists every sg13_lv device of the macro
+     - oxide_peak at fast_cold and fast_hot (stress bench: supply edge, code 3 at 1.0 V, a change
+       to code 0 and back)
+     - Met: 1.318 V at fast_cold and 1.317 V at fast_hot, the bank's figure being its pass PMOS and
+       inverters with the gate on one rail and the body on the other; the off switches carry 1.07
+       to 1.13 V (``sim stress fast_cold`` and ``sim stress fast_hot``)
+   * - DR30
+     - At slow silicon, 1.32 V and -40 C the core's worst device read 1.334 to 1.351 V over
+       30 samples, where the replica bias is largest.
+     - high
+     - A second oxide row at slow_cold with the supplies at 1.32 V and 30 samples, start-up
+       included; core coupling cut from 340 to 220 fF, so the gates take 0.77 of the swing
+     - oxide_peak_slow_mismatch
+     - @@DR30
+   * - DR31
+     - The steady bench had no settle check, and no bench read the bank's plates.
+     - high
+     - The steady bench runs the settle check of the frequency benches; the plates and their
+       plate_bias nodes join the AC-coupled nodes of every frequency and steady bench
+     - swing_slow, core_current, amplitude_imbalance; cases steady_drifting_plate,
+       bands_drifting_plate and steady_unsettled, which must fail
+     - The three cases fail as they must (``tclsh tests/run_tests.tcl``, 106 passed); the
+       drawn bands at typical settle to 0.13 mV with the plates read (``sim bands typical``)
+   * - DR32
+     - The model was held to its frequency alone: start-up 11 ns against 33 ns at slow_hot in
+       code 0, current up to 10% low, no start-up delay after an unknown band code, and a doubled
+       slope or time constant left CI green.
+     - high
+     - Current, amplitude and start-up rows; growth rate from the tank at each setting; start-up
+       timed from the loop-gain supply level and a known code; known-answer tests on flat tables
+       and on a synthetic envelope
+     - model_current, model_amplitude and model_startup at every corner; tests/model
+     - @@DR32
+   * - DR33
+     - Known misses were matched by name, so a listed case hid any failure of its check, and the
+       cases used an 8 to 12 ps grid against the benches' 2 ps.
+     - medium
+     - Cases on the benches' own step with only the columns each script reads; a listed miss
+       names the failure it must show; the start-up script reads the supply edge from its record
+     - ``tests/run_tests.tcl``; cases startup_late_edge and startup_no_edge
+     - Cases 4.5 MB against 15.2 MB, on a 2 ps step; no case is listed as a known miss, because the
+       seven that were listed pass on the benches' own step (``tclsh tests/run_tests.tcl``)
+   * - DR34
+     - The varactor's Metal2 gate buses (0.8 um, 156 um a half) left about 5.7 ohm in series
+       with each half's gates, which no run saw.
+     - medium
+     - Buses strapped on Metal2 and Metal3, 1.6 um wide, 1.4 ohm effective, about 1% of the tank
+       loss; the remainder is left out of the capacitance-only extraction
+     - ``signoff run signoff/vco_varactor.toml`` (LVS); startup and loop_gain at slow_hot
+     - Loop gain 1.252 before and 1.239 after at slow_hot (``sim loop_gain slow_hot``), since the
+       extraction sees the strap's capacitance but not the resistance it removes. The drawn tank loss that the buses add fell from about 4% to about 1%
+   * - DR35
+     - CI took 53 minutes on 8 cores, half of it the model fault rerunning the whole model bench
+       at five corners.
+     - medium
+     - The model bench stops at its first point over the limit and runs a code-1 point first; the
+       Verilator build moves to ``make curves``; the wire-load fault aims at oscillates_typical
+     - the wall time that ``.ci/run`` prints
+     - @@DR35
+   * - DR36
+     - The pseudo-resistances save 19% of the core current at typical against 52% published,
+       and the current follows the rails.
+     - medium
+     - A shared constant-gm reference that feeds the replicas as currents
+     - core current and pushing budget rows of the shared bias
+     - Open: listed in ``signoff/pending`` for the shared bias
+   * - DR37
+     - The schematic ran about 8% high and missed oscillates_typical and band_low, because the
+       fixed capacitor was cut for the drawn blocks.
+     - medium
+     - ``make schematic`` adds the drawn blocks' tank wiring as an estimated load through the
+       ``tank_wiring`` include, which the drawn runs leave at zero
+     - ``make schematic`` against the drawn output and bands
+     - Met at typical: with 126 fF on each tank node the schematic's bands are 4.578 to 5.401 GHz
+       against the drawn 4.612 to 5.359 GHz, from 0.72% low to 0.78% high (``sim bands typical
+       --schematic -D tank_wiring=benches/tank_wiring_schematic.spice`` and ``sim bands typical``)
+   * - DR41
+     - One start-up time constant cannot serve every code: fitted in code 3 it reads about 2.5
+       times short in code 0 at 0.1 V at slow_hot.
+     - high
+     - Growth rate 1/tau = (G R(f) - 1)/(2 R(f) C) with G fitted once; start-up runs in both codes
+       stay in CI
+     - model_startup at every corner
+     - @@DR41

@@ -35,6 +35,7 @@ proc write_merged_netlist {cell ports work target {series_resistors 0}} {
     if {$series_resistors} {
         lassign [merge_series_rppd $devices $capacitors $ports] devices capacitors
     }
+    set devices [lmap words $devices {fingers_from_multiplier $words}]
 
     # Nets that reach only capacitors, such as resistor bodies, get 1e15 ohm to vss so that
     # ngspice finds an operating point without its transient fallback.
@@ -57,6 +58,50 @@ proc write_merged_netlist {cell ports work target {series_resistors 0}} {
     set handle [open $target w]
     puts $handle [join $lines \n]
     close $handle
+}
+
+# SPICE number with its scale suffix, as Magic writes it
+proc spice_value {text} {
+    if {![regexp -nocase {^([-+0-9.eE]+?)(meg|[fpnumk])?$} $text -> number suffix]} {
+        error "'$text' is not a SPICE number"
+    }
+    set scale [dict get {"" 1 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6} [string tolower $suffix]]
+    expr {$number * $scale}
+}
+
+# Magic writes merged fingers as M copies of one finger. Copies made with M share one mismatch
+# draw, so the merged device is written as its total width and finger count, with the junction
+# areas and perimeters summed over the fingers, as the schematic gives them.
+proc fingers_from_multiplier {words} {
+    set index [lsearch -regexp $words {^[mM]=}]
+    if {$index < 0} {
+        return $words
+    }
+    set copies [spice_value [string range [lindex $words $index] 2 end]]
+    if {$copies != round($copies) || $copies < 1} {
+        error "[lindex $words 0] has a multiplier $copies that is not a whole count"
+    }
+    set copies [expr {int(round($copies))}]
+    if {![string match sg13_* [lindex $words [device_nets $words]+1]]} {
+        error "[lindex $words 0] is not a MOS device and has a multiplier of $copies"
+    }
+    set fingers $copies
+    set result {}
+    foreach word [lreplace $words $index $index] {
+        if {[regexp {^(w|as|ad|ps|pd|ng)=(\S+)$} $word -> key value]} {
+            set value [spice_value $value]
+            switch $key {
+                w - ps - pd {set word [format %s=%.6gu $key [expr {$value * $copies * 1e6}]]}
+                as - ad {set word [format %s=%.6gp $key [expr {$value * $copies * 1e12}]]}
+                ng {
+                    set fingers [expr {int(round($value)) * $copies}]
+                    continue
+                }
+            }
+        }
+        lappend result $word
+    }
+    lappend result ng=$fingers
 }
 
 # Number of nets on a device line: the words before the model name

@@ -8,23 +8,51 @@ file mkdir [file dirname $gds_path]
 # FLOORPLAN
 # x = 0 is the tp/tn centre line, tp on the left. The cells are rows at the pitch below, MSB
 # (cell1) above the LSB (cell0) and MSB (cell2) under it. The fixed capacitor sits above the
-# rows and the inverters below them.
+# rows. The bit controls sit below them, bit 0 on the tp side and bit 1 mirrored on the tn side,
+# with their devices, tracks, resistors and capacitors in bands from the top down.
 set pitch 15.0
 set rows [list cell1 1 $pitch cell0 0 0.0 cell2 1 [expr {-$pitch}]]
-set res_l 13.03           ;# bias resistor segment
+set finger 8.27           ;# switch finger, as in cells/vco_bank.spice
+set unit_w 9.5            ;# unit capacitor w, as in cells/vco_bank.spice
+set res_l 10.03           ;# bias resistor segment
 set res_x 11.4            ;# bias resistor centre
 set cap_x 21.05           ;# unit capacitor centre
 set plate_x 16.6          ;# via stack to the bottom plate
 set bar_x 5.05            ;# switch diffusion bars
 set ring_x 6.2            ;# tie ring centre line
-set bit_x {b0 14.1 b1 15.6}
+set bias_x {0 14.1 1 15.6} ;# plate_bias lines
 set gate_x {gate0 -0.6 gate1 0.6}
 set column_half 2.0       ;# TopMetal1 tank columns
 set fixed_y [expr {1.5 * $pitch + 7.0}]
-set fixed_w 6.0             ;# fixed capacitor side, as in cells/vco_bank.spice
-set inverter_x {0 -3.0 1 3.0}
-set nmos_y [expr {-1.5 * $pitch - 2.0}]
-set pmos_y [expr {$nmos_y - 2.6}]
+set fixed_w 7.0           ;# fixed capacitor side, as in cells/vco_bank.spice
+
+# BIT CONTROL FLOORPLAN
+# Metal4 tracks, those above the devices first, then those below them. A side track holds the
+# net of its own bit, a full track spans both sides.
+set track_y {plate_bias0 -24.0 plate_bias1 -25.0 gate -26.0 bit -27.0
+    bias_local -39.0 ct -40.0 gate_local -41.0 bit_local -42.0 vss -43.0 vdd -44.0}
+set contact_y -28.5       ;# gate contacts of every control device
+# device, u (distance from the centre line), w, l, gate track, tracks of the inner and outer diffusion
+set control_devices {
+    invert_n 2.0 2.96 0.13 bit gate_local vss
+    invert_p 3.8 4.48 0.13 bit gate_local vdd
+    pass_p   5.3 8.0  0.13 gate ct bias_local
+    pass_n   7.3 8.0  0.13 bit bias_local ct
+    pull     9.0 {1.0 2.0} 1.0 gate bias_local vss
+}
+set riser_u {bit 11.5 gate 12.4 bias 13.3} ;# Metal3 risers joining the tracks above and below
+set resistor_top -45.5    ;# heads of the control resistors
+# resistor, centre u, segment l per bit, nets of the inner and outer terminal
+set control_resistors {
+    filter 4.5 {13.03 13.03} pin bit_local
+    trim 12.6 {13.03 13.03} gate_local ct
+    lift 20.7 {13.03 6.61} ct bias_local
+}
+set input_u 6.0
+set input_y -66.5
+set hold_u 15.0
+set hold_y -88.5
+set hold_riser_u 27.0
 
 # DRAWING HELPERS
 proc snap {value} {
@@ -60,6 +88,7 @@ proc stack {x y from to} {
 
 # Tie of diffusion, a contact area 0.1 um inside it and Metal1
 proc tie {diffusion contact x1 y1 x2 y2} {
+    lassign [list [expr {min($x1, $x2)}] [expr {max($x1, $x2)}]] x1 x2
     rect $diffusion $x1 $y1 $x2 $y2
     rect m1 $x1 $y1 $x2 $y2
     rect $contact [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
@@ -77,25 +106,21 @@ proc put_cell {cell name x y {orientation 0}} {
 }
 
 proc body {} {
-    global pitch rows res_l res_x cap_x plate_x bar_x ring_x bit_x gate_x column_half fixed_y fixed_w
-    global inverter_x nmos_y pmos_y gds_path
+    global pitch rows finger unit_w res_l res_x cap_x plate_x bar_x ring_x bias_x gate_x column_half
+    global fixed_y fixed_w gds_path
     drc off
     load vco_bank -silent
     units microns
 
     # DEVICES
-    set switch [magic::gencell_makecell sg13g2::sg13_lv_nmos w 8.77 l 0.13 nf 5 m 1 guard 0 \
+    set switch [magic::gencell_makecell sg13g2::sg13_lv_nmos w $finger l 0.13 nf 5 m 1 guard 0 \
         topc 1 botc 1 viagate 0 viasrc 0 viadrn 0 doports 0]
-    # The schematic's bias resistor is 12 um bent seven times, which LVS takes as 104.26 um
+    # The schematic's bias resistor is 9 um bent seven times, which LVS takes as 80.26 um
     # (2 w + 0.18 um a bend). It is drawn as eight straight segments in series, each an eighth
-    # of that, so that the merged length matches.
-    set unit [magic::gencell_makecell sg13g2::cap_cmim w 10.08 l 6.5 doports 0]
+    # of that, so that the merged length matches. The control resistors are drawn the same way.
+    set unit [magic::gencell_makecell sg13g2::cap_cmim w $unit_w l 6.5 doports 0]
     set fixed [magic::gencell_makecell sg13g2::cap_cmim w $fixed_w l $fixed_w doports 0]
     set bias [magic::gencell_makecell sg13g2::rppd w 0.5 l $res_l nx 8 m 1 guard 0 bar 0 vias 0 doports 0]
-    set nmos [magic::gencell_makecell sg13g2::sg13_lv_nmos w 0.74 l 0.13 nf 1 m 1 guard 0 \
-        topc 0 botc 1 viagate 0 viasrc 0 doports 0]
-    set pmos [magic::gencell_makecell sg13g2::sg13_lv_pmos w 1.12 l 0.13 nf 1 m 1 guard 0 \
-        topc 1 botc 0 viagate 0 viasrc 0 doports 0]
     load vco_bank -silent
     units microns
 
@@ -104,23 +129,24 @@ proc body {} {
     # strip stays on Metal1 and leaves for the tp-side or tn-side bar by a via at its own end,
     # which keeps the two cell nodes from facing each other on Metal2 along the fingers. The gate
     # contacts at both ends are strapped under the switch.
+    set edge [expr {$finger / 2.0}]
     foreach {cell bit y} $rows {
         set n [string index $cell end]
         put_cell $switch switch$n 0 $y 90
         for {set k 0} {$k <= 5} {incr k} {
             set strip_y [expr {$y + ($k - 2.5) * 0.51}]
             set side [expr {$k % 2 ? 1 : -1}]
-            rect m2 [expr {$side * 3.7}] [expr {$strip_y - 0.15}] [expr {$side * ($bar_x + 0.25)}] [expr {$strip_y + 0.15}]
-            rect via1 [expr {$side * 3.8}] [expr {$strip_y - 0.1}] [expr {$side * 4.1}] [expr {$strip_y + 0.1}]
+            rect m2 [expr {$side * ($edge - 0.685)}] [expr {$strip_y - 0.15}] [expr {$side * ($bar_x + 0.25)}] [expr {$strip_y + 0.15}]
+            rect via1 [expr {$side * ($edge - 0.585)}] [expr {$strip_y - 0.1}] [expr {$side * ($edge - 0.285)}] [expr {$strip_y + 0.1}]
         }
         both m2 [expr {$bar_x - 0.25}] [expr {$y - $res_l / 2.0 - 0.5}] [expr {$bar_x + 0.25}] [expr {$y + 1.5}]
-        both m1 4.525 [expr {$y - 2.15}] 4.82 [expr {$y + 1.15}]
-        rect m1 -4.82 [expr {$y - 2.15}] 4.82 [expr {$y - 1.85}]
+        both m1 [expr {$edge + 0.14}] [expr {$y - 2.15}] [expr {$edge + 0.435}] [expr {$y + 1.15}]
+        rect m1 [expr {-$edge - 0.435}] [expr {$y - 2.15}] [expr {$edge + 0.435}] [expr {$y - 1.85}]
         set gate [dict get $gate_x gate$bit]
         stack $gate [expr {$y - 2.0}] 1 3
 
         # bias resistors, eight segments in series, inner end to the cell node and outer end to
-        # the bit line
+        # the plate_bias line
         put_cell $bias bias${n}_n $res_x $y
         put_cell $bias bias${n}_p [expr {-$res_x}] $y h
         set head [expr {$res_l / 2.0 + 0.25}]
@@ -132,7 +158,7 @@ proc body {} {
         }
         set inner [expr {$res_x - 3.43}]
         set outer [expr {$res_x + 3.43}]
-        set line [dict get $bit_x b$bit]
+        set line [dict get $bias_x $bit]
         both m2 [expr {$bar_x - 0.25}] [expr {$head_y - 0.25}] [expr {$inner + 0.25}] [expr {$head_y + 0.25}]
         both m2 [expr {min($outer, $line) - 0.25}] [expr {$head_y - 0.25}] [expr {max($outer, $line) + 0.25}] [expr {$head_y + 0.25}]
         foreach x [list $inner $outer] {
@@ -151,18 +177,27 @@ proc body {} {
             stack $x $y 2 5
         }
         both m5 [expr {$plate_x - 0.3}] [expr {$y - 1.0}] [expr {$cap_x - 3.0}] [expr {$y + 1.0}]
+        name_net cell${n}_p m2 [expr {-$bar_x - 2.0}] $y
+        name_net cell${n}_n m2 [expr {$bar_x + 2.0}] $y
     }
 
-    # BIT AND GATE LINES
+    # PLATE BIAS AND GATE LINES
     set top_row [expr {[lindex $rows 2] - $res_l / 2.0 - 0.25}]
-    foreach {bit x} $bit_x {
-        both m3 [expr {$x - 0.2}] [expr {$pmos_y - 0.5}] [expr {$x + 0.2}] $top_row
+    foreach {bit x} $bias_x {
+        set y [track plate_bias$bit]
+        both m3 [expr {$x - 0.2}] [expr {$y - 0.25}] [expr {$x + 0.2}] $top_row
+        foreach u [list $x [expr {-$x}]] {
+            stack $u $y 3 4
+        }
     }
-    rect m3 [expr {[dict get $gate_x gate0] - 0.2}] [expr {$nmos_y + 0.8}] [expr {[dict get $gate_x gate0] + 0.2}] [expr {[lindex $rows 5] - 1.8}]
-    rect m3 [expr {[dict get $gate_x gate1] - 0.2}] [expr {$nmos_y + 0.8}] [expr {[dict get $gate_x gate1] + 0.2}] [expr {[lindex $rows 2] - 1.8}]
+    rect m3 [expr {[dict get $gate_x gate0] - 0.2}] [expr {[track gate] - 0.25}] [expr {[dict get $gate_x gate0] + 0.2}] [expr {[lindex $rows 5] - 1.8}]
+    rect m3 [expr {[dict get $gate_x gate1] - 0.2}] [expr {[track gate] - 0.25}] [expr {[dict get $gate_x gate1] + 0.2}] [expr {[lindex $rows 2] - 1.8}]
+    foreach x [dict values $gate_x] {
+        stack $x [track gate] 3 4
+    }
 
     # TIE RING
-    # Substrate ties on a 0.1 um grid around every switch and beside the inverter NMOS
+    # Substrate ties on a 0.1 um grid around every switch
     set ring_top [expr {[lindex $rows 2] + $pitch / 2.0}]
     set ring_bottom [expr {[lindex $rows end] - $pitch / 2.0}]
     for {set y $ring_bottom} {$y <= $ring_top} {set y [expr {$y + $pitch}]} {
@@ -172,37 +207,14 @@ proc body {} {
         tie psd psc [expr {$x - 0.4}] [expr {$ring_bottom - 0.4}] [expr {$x + 0.4}] [expr {$ring_top + 0.4}]
     }
 
-    # INVERTERS
-    # NMOS under the tie ring, PMOS below in a well with its tie at the bottom edge
-    set well_top [expr {$pmos_y + 1.3}]
-    set rail_y [expr {$pmos_y - 1.8}]
-    foreach {bit x} $inverter_x {
-        put_cell $nmos invert${bit}_n $x $nmos_y
-        put_cell $pmos invert${bit}_p $x $pmos_y
-        set source [expr {$x + 0.255}]
-        set drain [expr {$x - 0.255}]
-        rect m1 [expr {$source - 0.13}] [expr {$nmos_y + 0.2}] [expr {$source + 0.13}] [expr {$ring_bottom - 0.2}]
-        rect m1 [expr {$source - 0.13}] [expr {$rail_y + 0.3}] [expr {$source + 0.13}] [expr {$pmos_y - 0.3}]
-        rect m2 [expr {$drain - 0.1}] [expr {$pmos_y - 0.3}] [expr {$drain + 0.1}] [expr {$nmos_y + 1.0}]
-        stack $drain [expr {$nmos_y + 1.0}] 2 3
-        set gate [dict get $gate_x gate$bit]
-        rect m3 [expr {$drain}] [expr {$nmos_y + 0.8}] $gate [expr {$nmos_y + 1.2}]
-
-        # gate contacts joined between the devices, the input taken to the left
-        rect m1 [expr {$x - 0.215}] [expr {$pmos_y + 0.675}] [expr {$x + 0.215}] [expr {$nmos_y - 0.485}]
-        set input_y [expr {$bit ? $pmos_y - 0.2 : $pmos_y + 1.4}]
-        set input_x [expr {$x - 1.3}]
-        rect m1 [expr {$input_x - 0.2}] [expr {$pmos_y + 1.25}] $x [expr {$pmos_y + 1.55}]
-        rect m1 [expr {$input_x - 0.2}] [expr {min($input_y, $pmos_y + 1.25)}] [expr {$input_x + 0.2}] [expr {$pmos_y + 1.55}]
-        stack $input_x $input_y 1 4
-        set line [dict get $bit_x b$bit]
-        both m4 [expr {$line + 0.25}] [expr {$input_y - 0.2}] 0 [expr {$input_y + 0.2}]
-        foreach x [list $line [expr {-$line}]] {
-            stack $x $input_y 3 4
-        }
-    }
-    tie nsd nsc -5.0 [expr {$rail_y - 0.5}] 5.0 [expr {$rail_y + 0.5}]
-    rect nwell -5.5 [expr {$rail_y - 0.9}] 5.5 $well_top
+    # BIT CONTROLS
+    # The ring's bottom edge reaches the vss track by a Metal3 line on the centre line.
+    rect via1 -0.1 [expr {$ring_bottom - 0.1}] 0.1 [expr {$ring_bottom + 0.1}]
+    rect m2 -0.15 [expr {$ring_bottom - 0.25}] 0.15 [expr {$ring_bottom + 0.25}]
+    rect via2 -0.1 [expr {$ring_bottom - 0.1}] 0.1 [expr {$ring_bottom + 0.1}]
+    rect m3 -0.13 [expr {[track vss] - 0.25}] 0.13 [expr {$ring_bottom + 0.2}]
+    stack_via 0 [track vss] 3
+    controls
 
     # FIXED CAPACITOR
     # Top plate to the tp column on TopMetal1, bottom plate to the tn column on Metal5
@@ -216,27 +228,186 @@ proc body {} {
     both m6 [expr {$cap_x - $column_half}] $column_bottom [expr {$cap_x + $column_half}] [expr {$fixed_y + 1.0}]
 
     # PORTS
-    # vdd and vss are labelled on Metal1 stubs off the well tie and the tie ring
-    rect m1 -1.7 [expr {$rail_y + 0.4}] -1.1 [expr {$rail_y + 1.0}]
+    # vss is labelled on a Metal1 stub off the tie ring, b0 and b1 on the filter resistors' inner ends
     rect m1 -1.7 [expr {$ring_bottom - 1.0}] -1.1 [expr {$ring_bottom - 0.3}]
     foreach {name layer x y} [list \
             tp m6 [expr {-$cap_x}] 0 tn m6 $cap_x 0 \
-            b0 m3 [expr {-[dict get $bit_x b0]}] [expr {$nmos_y + 1.0}] \
-            b1 m3 [expr {-[dict get $bit_x b1]}] [expr {$nmos_y + 1.0}] \
-            vdd m1 -1.4 [expr {$rail_y + 0.75}] vss m1 -1.4 [expr {$ring_bottom - 0.7}]] {
+            ct m4 2.0 [track ct] vdd m4 0 [track vdd] vss m1 -1.4 [expr {$ring_bottom - 0.7}]] {
         pin $name $layer $x $y
         port make
     }
+    foreach {name x} $::pin_x {
+        box values [snap [expr {$x - 0.2}]]um [snap [expr {$::pin_y - 0.2}]]um [snap [expr {$x + 0.2}]]um [snap [expr {$::pin_y + 0.2}]]um
+        label $name c m3
+        port make
+    }
+    foreach {bit side} {0 -1 1 1} {
+        name_net gate$bit m4 [expr {$side * 5.0}] [track gate]
+        name_net bit$bit m4 [expr {$side * 5.0}] [track bit]
+        name_net plate_bias$bit m4 0 [track plate_bias$bit]
+    }
 
     # OWN EXTRACTION
-    # Flat, with merged switch fingers and each bias resistor's segments joined, so that the
-    # whole-VCO benches simulate a dozen devices rather than seventy
+    # Flat, with merged switch fingers and each resistor's segments joined, so that the whole-VCO
+    # benches simulate a few dozen devices rather than a hundred
     select top cell
-    write_merged_netlist vco_bank {tp tn b0 b1 vdd vss} $::root/build/layout/vco_bank $::netlist_path 1
+    write_merged_netlist vco_bank {tp tn ct b0 b1 vdd vss} $::root/build/layout/vco_bank $::netlist_path 1
 
     select top cell
     gds write $gds_path
     exec $::env(PYTHON_EXE) - $gds_path << $::gds_fixes
+}
+
+proc track {name} {
+    dict get $::track_y $name
+}
+
+# Via from Metal(level) to Metal(level + 1) with 0.5 um pads, as one step of a stack
+proc stack_via {x y level} {
+    square m$level $x $y 0.5
+    square m[expr {$level + 1}] $x $y 0.5
+    square via$level $x $y 0.3
+}
+
+# Label on a net inside the block, so that the extraction keeps its name
+proc name_net {name layer x y} {
+    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    label $name c $layer
+}
+
+# Metal2 line 0.26 um wide from a diffusion strip down to its track, where it turns up to Metal4
+proc drop {x from to} {
+    rect m2 [expr {$x - 0.13}] [expr {$to - 0.2}] [expr {$x + 0.13}] $from
+    rect via2 [expr {$x - 0.1}] [expr {$to - 0.1}] [expr {$x + 0.1}] [expr {$to + 0.1}]
+    rect m3 [expr {$x - 0.13}] [expr {$to - 0.3}] [expr {$x + 0.13}] [expr {$to + 0.3}]
+    rect via3 [expr {$x - 0.1}] [expr {$to - 0.1}] [expr {$x + 0.1}] [expr {$to + 0.1}]
+    rect m4 [expr {$x - 0.2}] [expr {$to - 0.2}] [expr {$x + 0.2}] [expr {$to + 0.2}]
+}
+
+# Metal3 line 0.3 um wide between two points on one x, with a via to the track at its end
+proc rise {x from to} {
+    rect m3 [expr {$x - 0.15}] [expr {min($from, $to) - 0.25}] [expr {$x + 0.15}] [expr {max($from, $to) + 0.25}]
+    stack_via $x $to 3
+}
+
+proc controls {} {
+    global control_devices control_resistors riser_u resistor_top input_u input_y hold_u hold_y
+    global hold_riser_u contact_y pin_x pin_y
+    set full {plate_bias0 plate_bias1 ct vss vdd}
+    set pin_x {}
+    foreach {bit side} {0 -1 1 1} {
+        set input [magic::gencell_makecell sg13g2::cap_cmim w 10 l 10 doports 0]
+        set hold [magic::gencell_makecell sg13g2::cap_cmim w 28.28 l 28.28 doports 0]
+        load vco_bank -silent
+        units microns
+
+        # TRACKS
+        foreach name {gate bit bias_local gate_local bit_local} reach {12.7 11.8 24.4 27.3 11.8} {
+            set y [track $name]
+            rect m4 [expr {$side * 0.5}] [expr {$y - 0.2}] [expr {$side * $reach}] [expr {$y + 0.2}]
+        }
+
+        # DEVICES
+        # Gate contacts on one line at the top, each taken up to its track on Metal3. Each
+        # diffusion strip leaves at its lower end on Metal2 for its track below.
+        foreach {name u w l gate inner outer} $control_devices {
+            if {[llength $w] > 1} {
+                set w [lindex $w $bit]
+            }
+            set type [expr {[string match *_p $name] ? "sg13_lv_pmos" : "sg13_lv_nmos"}]
+            set device [magic::gencell_makecell sg13g2::$type w $w l $l nf 1 m 1 guard 0 \
+                topc 1 botc 0 viagate 0 viasrc 0 viadrn 0 doports 0]
+            load vco_bank -silent
+            units microns
+            set x [expr {$side * $u}]
+            set centre [expr {$contact_y - $w / 2.0 - 0.125}]
+            put_cell $device ${name}$bit $x $centre
+            rect m1 [expr {$x - 0.13}] [expr {$contact_y - 0.08}] [expr {$x + 0.13}] [expr {$contact_y + 0.5}]
+            rect via1 [expr {$x - 0.1}] [expr {$contact_y + 0.2}] [expr {$x + 0.1}] [expr {$contact_y + 0.4}]
+            rect m2 [expr {$x - 0.15}] [expr {$contact_y + 0.05}] [expr {$x + 0.15}] [expr {$contact_y + 0.55}]
+            rect via2 [expr {$x - 0.1}] [expr {$contact_y + 0.2}] [expr {$x + 0.1}] [expr {$contact_y + 0.4}]
+            rect m3 [expr {$x - 0.13}] [expr {$contact_y + 0.15}] [expr {$x + 0.13}] [expr {[track $gate] + 0.2}]
+            rect via3 [expr {$x - 0.1}] [expr {[track $gate] - 0.1}] [expr {$x + 0.1}] [expr {[track $gate] + 0.1}]
+            rect m4 [expr {$x - 0.2}] [expr {[track $gate] - 0.2}] [expr {$x + 0.2}] [expr {[track $gate] + 0.2}]
+            set offset [expr {$l > 0.5 ? 0.69 : 0.255}]
+            set bottom [expr {$centre - $w / 2.0 - 0.025}]
+            foreach du [list [expr {-$offset}] $offset] net [list $inner $outer] {
+                set strip [expr {$side * ($u + $du)}]
+                rect via1 [expr {$strip - 0.1}] [expr {$bottom + 0.05}] [expr {$strip + 0.1}] [expr {$bottom + 0.25}]
+                drop $strip [expr {$bottom + 0.3}] [track $net]
+            }
+        }
+
+        # WELL AND ITS TIE
+        # One well for both PMOS, its tie below the pass device and taken out on Metal1 to the
+        # vdd track clear of the diffusion lines
+        set tie_y -37.9
+        rect nwell [expr {$side * 3.0}] [expr {$tie_y - 0.9}] [expr {$side * 6.1}] -28.0
+        tie nsd nsc [expr {$side * 3.3}] [expr {$tie_y - 0.5}] [expr {$side * 5.8}] [expr {$tie_y + 0.5}]
+        rect m1 [expr {$side * 5.8}] [expr {$tie_y - 0.2}] [expr {$side * 10.63}] [expr {$tie_y + 0.2}]
+        rect m1 [expr {$side * 10.37}] [expr {[track vdd] - 0.25}] [expr {$side * 10.63}] $tie_y
+        stack [expr {$side * 10.5}] [track vdd] 1 4
+
+        # RISERS
+        foreach {net u} $riser_u {
+            set x [expr {$side * $u}]
+            switch $net {
+                bit {rise $x [track bit_local] [track bit]; stack_via $x [track bit_local] 3}
+                gate {rise $x [track gate_local] [track gate]; stack_via $x [track gate_local] 3}
+                bias {rise $x [track bias_local] [track plate_bias$bit]; stack_via $x [track bias_local] 3}
+            }
+        }
+
+        # RESISTORS
+        # Eight segments in series with both ends at the top, each end taken up to its track
+        foreach {name u lengths inner outer} $control_resistors {
+            set l [lindex $lengths $bit]
+            set cell [magic::gencell_makecell sg13g2::rppd w 0.5 l $l nx 8 m 1 guard 0 bar 0 vias 0 doports 0]
+            load vco_bank -silent
+            units microns
+            set head [expr {$l / 2.0 + 0.25}]
+            set centre [expr {$resistor_top - $head}]
+            put_cell $cell ${name}$bit [expr {$side * $u}] $centre
+            for {set k 0} {$k < 7} {incr k} {
+                set x [expr {$side * ($u - 3.43 + 0.98 * $k)}]
+                set end [expr {$k % 2 ? $resistor_top : $centre - $head}]
+                rect m1 [expr {$x - $side * 0.23}] [expr {$end - 0.145}] [expr {$x + $side * 1.21}] [expr {$end + 0.145}]
+            }
+            foreach du {-3.43 3.43} net [list $inner $outer] {
+                set x [expr {$side * ($u + $du)}]
+                stack $x $resistor_top 1 3
+                if {$net eq "pin"} {
+                    lappend pin_x b$bit $x
+                    set pin_y $resistor_top
+                } else {
+                    rise $x $resistor_top [track $net]
+                }
+            }
+        }
+
+        # CAPACITORS
+        # Top plates on TopMetal1 up to a Metal5 pad over their tracks. The bottom plates join on
+        # Metal5 and reach the vss track at the input capacitor's inner side.
+        put_cell $input input$bit [expr {$side * $input_u}] $input_y
+        put_cell $hold hold$bit [expr {$side * $hold_u}] $hold_y
+        foreach u [list $input_u $hold_riser_u] net {bit_local gate_local} from [list [expr {$input_y + 4.0}] [expr {$hold_y + 13.0}]] {
+            set x [expr {$side * $u}]
+            set y [track $net]
+            rect m6 [expr {$x - 1.0}] [expr {$y + 1.0}] [expr {$x + 1.0}] $from
+            rect m5 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
+            rect via5 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
+            stack_via $x $y 4
+        }
+        set x [expr {$side * 3.0}]
+        rect m5 [expr {$x - 0.5}] [expr {[track vss] + 0.25}] [expr {$x + 0.5}] [expr {$hold_y + 14.0}]
+        stack_via $x [track vss] 4
+    }
+
+    # FULL TRACKS
+    foreach name $full reach {14.35 15.85 24.2 10.0 10.75} {
+        set y [track $name]
+        rect m4 [expr {-$reach}] [expr {$y - 0.2}] $reach [expr {$y + 0.2}]
+    }
 }
 
 # GDS FIXES
@@ -257,12 +428,14 @@ for cell in layout.each_cell():
 
 top = layout.cell("vco_bank")
 devices = collections.Counter(instance.cell.name.rsplit("_", 1)[0] for instance in top.each_inst())
-expected = {"cap_cmim": 7, "rppd": 6, "sg13_lv_nmos": 5, "sg13_lv_pmos": 2}
+expected = {"cap_cmim": 11, "rppd": 12, "sg13_lv_nmos": 9, "sg13_lv_pmos": 4}
 if dict(devices) != expected:
     sys.exit(f"the top cell holds {dict(devices)}, not {expected}")
 labels = {shape.text.string for layer in layout.layer_indexes()
           for shape in top.shapes(layer).each() if shape.is_text()}
-missing = {"tp", "tn", "b0", "b1", "vdd", "vss"} - labels
+missing = {"tp", "tn", "ct", "b0", "b1", "vdd", "vss", "gate0", "gate1", "bit0", "bit1",
+           "plate_bias0", "plate_bias1"} | {f"cell{n}_{side}" for n in range(3) for side in "pn"}
+missing -= labels
 if missing:
     sys.exit(f"no label for {sorted(missing)}")
 layout.write(sys.argv[1])

@@ -459,7 +459,7 @@ stack $bias_x $band_bottom 1 4
 stack [expr {-$bias_x}] $band_top 1 4
 mirror_stack $bias_end $band_bottom 1 5
 mirror_stack $bias_end $band_top 1 5
-mirror_rect metal5 [expr {$bias_end - 0.2}] [expr {$band_bottom - 0.2}] [expr {$cap_inner + 0.3}] [expr {$band_bottom + 0.2}]
+mirror_rect metal5 [expr {$bias_end - 0.2}] [expr {$band_bottom - 0.2}] [expr {$cap_inner + 0.3}] [expr {max(-$cap_y - $cap_half + 0.5, $band_bottom + 0.2)}]
 mirror_rect metal5 [expr {$bias_end - 0.2}] [expr {min($cap_y + $cap_half - 0.5, $band_top - 0.2)}] [expr {$cap_inner + 0.3}] [expr {$band_top + 0.2}]
 
 # COUPLING CAPACITORS

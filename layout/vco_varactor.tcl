@@ -77,8 +77,15 @@ proc body {} {
     }
 
     # GATE BUSES AND VTUNE
-    # The vtune bus keeps 1.4 um from the gate bus, whose coupling to it is fixed gate capacitance.
-    both m2 1.8 [expr {-$top}] 2.6 $top
+    # Each gate bus is Metal2 and Metal3 in parallel, 1.6 um wide, 156 um from the centre feed
+    # to either end, with via2 along its whole length. Metal2 alone at 0.8 um left about 5.7 ohm
+    # in series with each half's gates, about 4% of the tank's Q at slow_hot; these two layers
+    # leave about 1.4 ohm. A third layer would halve that again for twice the added fixed
+    # capacitance. The via2 strip keeps off the via1 stubs. The vtune bus keeps 0.6 um from the
+    # gate bus, whose coupling to it is fixed gate capacitance.
+    both m2 1.8 [expr {-$top}] 3.4 $top
+    both m3 1.8 [expr {-$top}] 3.4 $top
+    both via2 2.75 [expr {-$top + 0.2}] 3.25 [expr {$top - 0.2}]
     both m1 4.0 [expr {-$top - 2}] 4.5 [expr {$top + 2}]
     rect m1 -4.5 [expr {$top + 1}] 4.5 [expr {$top + 2}]
     rect m1 -4.5 [expr {-$top - 1}] 4.5 [expr {-$top - 2}]

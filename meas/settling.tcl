@@ -1,8 +1,9 @@
 source [file join [file dirname [info script]] wave.tcl]
 
-# AC-COUPLED GATES ON THE TANK
-# Gate column, then the column of its bias node, or 0 where the bias resistor goes to ground.
-# Every frequency deck saves and writes these nodes in its own list, so change both together.
+# AC-COUPLED NODES ON THE TANK
+# Node column, then the column of its bias node, or 0 where the bias resistor goes to ground.
+# The frequency decks and the steady deck save and write these nodes in their own lists, so
+# change them together.
 set bias_pairs {
     v(xvco.xcore.gate_n1)      v(xvco.xcore.bias_n)
     v(xvco.xcore.gate_n2)      v(xvco.xcore.bias_n)
@@ -10,6 +11,14 @@ set bias_pairs {
     v(xvco.xcore.gate_p2)      v(xvco.xcore.bias_p)
     v(xvco.xvaractor.gate_p)   0
     v(xvco.xvaractor.gate_n)   0
+    v(xvco.xbank.cell0_p)      v(xvco.xbank.plate_bias0)
+    v(xvco.xbank.cell0_n)      v(xvco.xbank.plate_bias0)
+    v(xvco.xbank.cell1_p)      v(xvco.xbank.plate_bias1)
+    v(xvco.xbank.cell1_n)      v(xvco.xbank.plate_bias1)
+    v(xvco.xbank.cell2_p)      v(xvco.xbank.plate_bias1)
+    v(xvco.xbank.cell2_n)      v(xvco.xbank.plate_bias1)
+    v(xvco.xbuffer.gate_p)     v(xvco.ct)
+    v(xvco.xbuffer.gate_n)     v(xvco.ct)
 }
 
 # LIMITS

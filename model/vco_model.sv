@@ -83,7 +83,8 @@ endpackage
 module vco_model #(
     // A name that begins with '+' names a plusarg that holds the file name, for example
     // "+parameters" reads +parameters=FILE, so that a compiled bench can take any file.
-    parameter string PARAMETER_FILE = ""
+    parameter string PARAMETER_FILE = "",
+    parameter bit TABULATE = 1
 ) (
     input  real  VTUNE,         // V
     input  real  VDD,           // V
@@ -99,10 +100,21 @@ module vco_model #(
 
   localparam real PI = 3.14159265358979323846;
   localparam int THETA_STEPS = 64;
-  localparam int ITERATIONS = 6;
+  localparam int ITERATIONS = 8;
+  localparam real CONVERGED = 1.0e-10;  // relative frequency step that ends the iteration
   localparam real START_FREQUENCY_HZ = 5.0e9;
   localparam real SEED_VPP = 1.0e-3;
   localparam real EDGE_TOLERANCE_PS = 0.5e-3;  // half the time precision
+  localparam real SUPPLY_MIN_V = 1.08;
+  localparam real TUNE_MIN_V = 0.1;
+  localparam real TUNE_MAX_V = 1.0;
+  localparam real GRID_VOLTS = 0.01;
+  localparam real GRID_VPP = 0.02;
+  localparam int GRID_SWINGS = 201;  // 0 to 4 Vpp
+
+  // Time from the start of exponential growth to 90% of the final swing, beyond tau ln(A/seed),
+  // for an envelope that limits as dA/dt = (A/tau)(1 - A^2/A_final^2): tau ln(0.81/0.19)/2
+  localparam real LIMITING_TAUS = 0.72498;
 
   // PARAMETERS
   real inductance_h;
@@ -111,15 +123,25 @@ module vco_model #(
   real varactor_volts[$];
   real varactor_f[$];
   real varactor_gate_share[$];
-  real core_knee_v;
-  real core_slope_a_per_v;
   real tank_hz[$];
-  real tank_ohm[$];
+  real tank_ohm[$];          // code 3 at 1.0 V
+  real tank_ohm_code0[$];    // code 0 at 0.1 V
+  real core_knee_v;
+  real core_dc_knee_v;
+  real core_dc_slope_a_per_v;
+  real core_slope_a_per_v;
+  real core_a_per_vpp;
+  real amplitude_gain;
   real amplitude_ceiling_vpp_per_v;
-  real startup_t0_s;
-  real startup_tau_s;
+  real startup_supply_v;
+  real startup_conductance_s;
+  real startup_conductance_s_per_v;
+  real startup_bias_tau_s;
+  real pushing_hz_per_v;
+  real corner_supply_v;
+  real bank_delay_s;
 
-  localparam int NAME_COUNT = 13;
+  localparam int NAME_COUNT = 23;
   string names[NAME_COUNT];
   int defined_on_line[NAME_COUNT];
   real line_values[$];
@@ -130,22 +152,58 @@ module vco_model #(
   bit loaded = 0;
   bit supply_up = 0;
   bit band_known = 1;
+  bit starts = 1;
+  bit running = 0;
   bit band_reported = 0;
+  bit supply_warned = 0;
+  bit tune_warned = 0;
+  bit gain_warned = 0;
   bit phase = 0;
   int changes = 0;
+  int state_changes = 0;  // supply, band or start condition only
   int seen_changes;
   real frequency_hz = START_FREQUENCY_HZ;
   real amplitude_vpp = 0.0;
+  real running_current_a = 0.0;
   real half_period_ps;
   real startup_ps;
-  real supply_edge_ps;
+  real start_ps;
   real next_edge_ps;
+  bit starting = 0;
+
+  // BANK
+  // The bank's cells hold the code of its bit filters, which is 0 (every cell on) at power-up and
+  // takes the pins' code bank_delay_s after they change
+  int pin_code = -1;
+  int bank_code = 0;
+  int start_code;
+  real bank_due_ps = 0.0;
+  int bank_requests = 0;
+  int bank_seen;
+  real bank_sleep_ps;
+
+  // Read by the benchmark: C-V points evaluated since time 0
+  longint capacitance_lookups = 0;
+
+  // TABLE
+  // The swing-averaged C-V on a grid of tuning voltage and swing, each node worked out the first
+  // time that it is needed
+  int grid_tunes;
+  real grid_value[];
+  bit grid_known[];
+  real cosines[THETA_STEPS];
+  real weights[THETA_STEPS];
 
   // PARAMETER FILE
   function automatic int name_index(input string name);
     for (int i = 0; i < NAME_COUNT; i++)
       if (names[i] == name) return i;
     return -1;
+  endfunction
+
+  function automatic bit is_table(input string name);
+    return name == "varactor_volts" || name == "varactor_f" || name == "varactor_gate_share" ||
+           name == "tank_hz" || name == "tank_ohm" || name == "tank_ohm_code0";
   endfunction
 
   // Values a parameter must have, 0 for a table of two or more
@@ -155,9 +213,13 @@ module vco_model #(
     return 1;
   endfunction
 
-  function automatic bit is_table(input string name);
-    return name == "varactor_volts" || name == "varactor_f" || name == "varactor_gate_share" ||
-           name == "tank_hz" || name == "tank_ohm";
+  function automatic bit must_be_positive(input string name);
+    return name == "inductance_h" || name == "c_fixed_f" || name == "c_bank_f" ||
+           name == "varactor_f" || name == "tank_ohm" || name == "tank_ohm_code0" ||
+           name == "core_slope_a_per_v" || name == "core_dc_slope_a_per_v" ||
+           name == "amplitude_gain" || name == "amplitude_ceiling_vpp_per_v" ||
+           name == "startup_supply_v" || name == "startup_conductance_s" ||
+           name == "corner_supply_v";
   endfunction
 
   // Icarus mis-compiles a case statement on strings, so names are compared one by one
@@ -168,13 +230,23 @@ module vco_model #(
     else if (name == "varactor_volts") varactor_volts = line_values;
     else if (name == "varactor_f") varactor_f = line_values;
     else if (name == "varactor_gate_share") varactor_gate_share = line_values;
-    else if (name == "core_knee_v") core_knee_v = line_values[0];
-    else if (name == "core_slope_a_per_v") core_slope_a_per_v = line_values[0];
     else if (name == "tank_hz") tank_hz = line_values;
     else if (name == "tank_ohm") tank_ohm = line_values;
+    else if (name == "tank_ohm_code0") tank_ohm_code0 = line_values;
+    else if (name == "core_knee_v") core_knee_v = line_values[0];
+    else if (name == "core_dc_knee_v") core_dc_knee_v = line_values[0];
+    else if (name == "core_dc_slope_a_per_v") core_dc_slope_a_per_v = line_values[0];
+    else if (name == "core_slope_a_per_v") core_slope_a_per_v = line_values[0];
+    else if (name == "core_a_per_vpp") core_a_per_vpp = line_values[0];
+    else if (name == "amplitude_gain") amplitude_gain = line_values[0];
     else if (name == "amplitude_ceiling_vpp_per_v") amplitude_ceiling_vpp_per_v = line_values[0];
-    else if (name == "startup_t0_s") startup_t0_s = line_values[0];
-    else if (name == "startup_tau_s") startup_tau_s = line_values[0];
+    else if (name == "startup_supply_v") startup_supply_v = line_values[0];
+    else if (name == "startup_conductance_s") startup_conductance_s = line_values[0];
+    else if (name == "startup_conductance_s_per_v") startup_conductance_s_per_v = line_values[0];
+    else if (name == "startup_bias_tau_s") startup_bias_tau_s = line_values[0];
+    else if (name == "pushing_hz_per_v") pushing_hz_per_v = line_values[0];
+    else if (name == "corner_supply_v") corner_supply_v = line_values[0];
+    else if (name == "bank_delay_s") bank_delay_s = line_values[0];
     else $fatal(1, "vco_model: %s: parameter %s has no storage", file_name, name);
   endtask
 
@@ -210,8 +282,11 @@ module vco_model #(
     real value;
 
     names = '{"inductance_h", "c_fixed_f", "c_bank_f", "varactor_volts", "varactor_f",
-              "varactor_gate_share", "core_knee_v", "core_slope_a_per_v", "tank_hz", "tank_ohm",
-              "amplitude_ceiling_vpp_per_v", "startup_t0_s", "startup_tau_s"};
+              "varactor_gate_share", "tank_hz", "tank_ohm", "tank_ohm_code0", "core_knee_v",
+              "core_dc_knee_v", "core_dc_slope_a_per_v", "core_slope_a_per_v", "core_a_per_vpp",
+              "amplitude_gain", "amplitude_ceiling_vpp_per_v",
+              "startup_supply_v", "startup_conductance_s", "startup_conductance_s_per_v",
+              "startup_bias_tau_s", "pushing_hz_per_v", "corner_supply_v", "bank_delay_s"};
     foreach (defined_on_line[i]) defined_on_line[i] = 0;
 
     file_name = PARAMETER_FILE;
@@ -257,10 +332,7 @@ module vco_model #(
         $fatal(1, "vco_model: %s line %0d: parameter %s has %0d values, a table needs at least 2",
                file_name, line_number, name, line_values.size());
       if (name == "varactor_volts" || name == "tank_hz") check_rising(name);
-      if (name == "inductance_h" || name == "c_fixed_f" || name == "c_bank_f" ||
-          name == "varactor_f" || name == "tank_ohm" || name == "startup_tau_s" ||
-          name == "core_slope_a_per_v" || name == "amplitude_ceiling_vpp_per_v")
-        check_positive(name);
+      if (must_be_positive(name)) check_positive(name);
       store(name);
     end
     $fclose(handle);
@@ -273,6 +345,21 @@ module vco_model #(
     check_lengths("varactor_volts", varactor_volts.size(), "varactor_gate_share",
                   varactor_gate_share.size());
     check_lengths("tank_hz", tank_hz.size(), "tank_ohm", tank_ohm.size());
+    check_lengths("tank_hz", tank_hz.size(), "tank_ohm_code0", tank_ohm_code0.size());
+  endtask
+
+  task automatic prepare_table;
+    real theta;
+    for (int k = 0; k < THETA_STEPS; k++) begin
+      theta = (k + 0.5) * 2.0 * PI / THETA_STEPS;
+      cosines[k] = $cos(theta);
+      weights[k] = 2.0 * $sin(theta) * $sin(theta);
+    end
+    grid_tunes = $rtoi((varactor_volts[varactor_volts.size() - 1] - varactor_volts[0]) /
+                       GRID_VOLTS) + 1;
+    grid_value = new[grid_tunes * GRID_SWINGS];
+    grid_known = new[grid_tunes * GRID_SWINGS];
+    foreach (grid_known[i]) grid_known[i] = 0;
   endtask
 
   // INTERPOLATION
@@ -282,7 +369,7 @@ module vco_model #(
     return y0 + (y1 - y0) * (x - x0) / (x1 - x0);
   endfunction
 
-  function automatic real tank_resistance(input real frequency);
+  function automatic real code3_resistance(input real frequency);
     int last = tank_hz.size() - 1;
     if (frequency <= tank_hz[0]) return tank_ohm[0];
     for (int i = 1; i <= last; i++)
@@ -291,8 +378,28 @@ module vco_model #(
     return tank_ohm[last];
   endfunction
 
+  function automatic real code0_resistance(input real frequency);
+    int last = tank_hz.size() - 1;
+    if (frequency <= tank_hz[0]) return tank_ohm_code0[0];
+    for (int i = 1; i <= last; i++)
+      if (frequency <= tank_hz[i])
+        return between(frequency, tank_hz[i - 1], tank_hz[i], tank_ohm_code0[i - 1],
+                       tank_ohm_code0[i]);
+    return tank_ohm_code0[last];
+  endfunction
+
+  // The loss between the two tables is given to the bank's switches, so it scales with the
+  // number of unit cells that are on (three in code 0, none in code 3)
+  function automatic real tank_resistance(input real frequency, input int code);
+    int cells_on = (code[0] ? 0 : 1) + (code[1] ? 0 : 2);
+    real code3 = 1.0 / code3_resistance(frequency);
+    real code0 = 1.0 / code0_resistance(frequency);
+    return 1.0 / (code3 + (code0 - code3) * cells_on / 3.0);
+  endfunction
+
   function automatic real small_signal_capacitance(input real volts);
     int last = varactor_volts.size() - 1;
+    capacitance_lookups++;
     if (volts <= varactor_volts[0]) return varactor_f[0];
     for (int i = 1; i <= last; i++)
       if (volts <= varactor_volts[i])
@@ -312,74 +419,238 @@ module vco_model #(
   endfunction
 
   // EQUATIONS
-  function automatic real core_current(input real supply);
-    return supply > core_knee_v ? core_slope_a_per_v * (supply - core_knee_v) : 0.0;
-  endfunction
-
-  function automatic real amplitude(input real current, input real frequency, input real supply);
-    real limited = 8.0 / PI * current * tank_resistance(frequency);
-    real ceiling = amplitude_ceiling_vpp_per_v * supply;
-    return limited < ceiling ? limited : ceiling;
-  endfunction
-
   // Describing-function average of the small-signal C-V over the gate swing
-  function automatic real varactor_capacitance(input real tune, input real swing);
-    real share = gate_share(tune);
+  function automatic real varactor_average(input real tune, input real swing);
+    real gate = gate_share(tune) * swing / 4.0;
     real sum = 0.0;
-    real theta;
-    for (int k = 0; k < THETA_STEPS; k++) begin
-      theta = (k + 0.5) * 2.0 * PI / THETA_STEPS;
-      sum += 2.0 * $sin(theta) * $sin(theta) *
-             small_signal_capacitance(tune - share * (swing / 4.0) * $cos(theta));
-    end
+    for (int k = 0; k < THETA_STEPS; k++)
+      sum += weights[k] * small_signal_capacitance(tune - gate * cosines[k]);
     return sum / THETA_STEPS;
   endfunction
 
-  function automatic real oscillation_frequency(input real capacitance);
+  function automatic real grid_node(input int tune_index, input int swing_index);
+    int index = tune_index * GRID_SWINGS + swing_index;
+    if (!grid_known[index]) begin
+      grid_value[index] = varactor_average(varactor_volts[0] + tune_index * GRID_VOLTS,
+                                           swing_index * GRID_VPP);
+      grid_known[index] = 1;
+    end
+    return grid_value[index];
+  endfunction
+
+  // Bilinear on the grid inside it, the average itself outside
+  function automatic real varactor_capacitance(input real tune, input real swing,
+                                               input bit tabulated);
+    real x;
+    real y;
+    int i;
+    int j;
+    real low;
+    real high;
+    if (!tabulated) return varactor_average(tune, swing);
+    x = (tune - varactor_volts[0]) / GRID_VOLTS;
+    y = swing / GRID_VPP;
+    if (x < 0.0 || y < 0.0 || x >= grid_tunes - 1 || y >= GRID_SWINGS - 1)
+      return varactor_average(tune, swing);
+    i = $rtoi(x);
+    j = $rtoi(y);
+    x -= i;
+    y -= j;
+    low = grid_node(i, j);
+    low += (grid_node(i + 1, j) - low) * x;
+    high = grid_node(i, j + 1);
+    high += (grid_node(i + 1, j + 1) - high) * x;
+    return low + (high - low) * y;
+  endfunction
+
+  function automatic real resonance(input real capacitance);
     return 1.0 / (2.0 * PI * $sqrt(inductance_h * capacitance));
   endfunction
 
-  // A delay below zero, from a swing under the 1 mV seed, is clamped at zero
-  function automatic real startup_delay(input real swing);
-    real delay = startup_t0_s + startup_tau_s * $ln(swing / SEED_VPP);
+  // Running, the current moves with the swing, I = slope (VDD - knee) + a_per_vpp A. Still, it
+  // follows the DC line, dc_slope (VDD - dc_knee), which the running line does not reach at A = 0.
+  function automatic real core_current(input real supply, input real swing);
+    real current = core_slope_a_per_v * (supply - core_knee_v) + core_a_per_vpp * swing;
+    return current > 0.0 ? current : 0.0;
+  endfunction
+
+  function automatic real dc_current(input real supply);
+    real current = core_dc_slope_a_per_v * (supply - core_dc_knee_v);
+    return current > 0.0 ? current : 0.0;
+  endfunction
+
+  // A = gain (8/pi) I R(f) with I from the line above, solved for A, up to the ceiling
+  function automatic real amplitude(input real frequency, input int code, input real supply);
+    real transfer = amplitude_gain * 8.0 / PI * tank_resistance(frequency, code);
+    real swing;
+    real ceiling = amplitude_ceiling_vpp_per_v * supply;
+    if (transfer * core_a_per_vpp >= 1.0) return ceiling;
+    swing = transfer * core_slope_a_per_v * (supply - core_knee_v) /
+            (1.0 - transfer * core_a_per_vpp);
+    if (swing < 0.0) return 0.0;
+    return swing < ceiling ? swing : ceiling;
+  endfunction
+
+  // Steady frequency and swing, and the frequency moved by the supply about its reference
+  real solved_hz;
+  real solved_vpp;
+
+  function automatic void operating_point(input int code, input real tune, input real supply,
+                                          input bit tabulated);
+    real frequency = START_FREQUENCY_HZ;
+    real previous;
+    real swing = 0.0;
+    for (int i = 0; i < ITERATIONS; i++) begin
+      swing = amplitude(frequency, code, supply);
+      previous = frequency;
+      frequency = resonance(c_fixed_f + c_bank_f[code] +
+                            varactor_capacitance(tune, swing, tabulated));
+      if (frequency - previous < CONVERGED * frequency &&
+          previous - frequency < CONVERGED * frequency) break;
+    end
+    solved_hz = frequency + pushing_hz_per_v * (supply - corner_supply_v);
+    solved_vpp = swing;
+  endfunction
+
+  // For the benchmark and the testbench
+  function automatic real frequency_at(input int code, input real tune, input real supply,
+                                       input bit tabulated);
+    operating_point(code, tune, supply, tabulated);
+    return solved_hz;
+  endfunction
+
+  // START-UP
+  // The pairs' conductance rises to G as their bias settles, G (1 - exp(-t/tau_b)), and the
+  // envelope grows at (G R - 1)/(2 R C) from the seed, so it reaches ln(A/seed) plus the limiting
+  // part after (2 R C (ln(A/seed) + limiting) + G R tau_b) / (G R - 1), once t is well beyond
+  // tau_b. R and C are the tank's at small swing. A negative delay, or no growth, is -1.
+  function automatic real startup_delay(input int code, input real tune, input real supply,
+                                        input real swing);
+    real capacitance = c_fixed_f + c_bank_f[code] + varactor_capacitance(tune, 0.0, TABULATE);
+    real resistance = tank_resistance(resonance(capacitance), code);
+    real gain = (startup_conductance_s + startup_conductance_s_per_v *
+                 (supply - corner_supply_v)) * resistance;
+    real growth = swing > SEED_VPP ? $ln(swing / SEED_VPP) + LIMITING_TAUS : LIMITING_TAUS;
+    real delay;
+    if (gain <= 1.0) return -1.0;
+    delay = (2.0 * resistance * capacitance * growth + gain * startup_bias_tau_s) / (gain - 1.0);
     return delay > 0.0 ? delay : 0.0;
   endfunction
 
   // OPERATING POINT
   // With the band unknown, the frequency and swing keep their last values and the clocks are x
   task automatic update;
-    real current;
-    real frequency;
-    real swing;
+    bit was_up = supply_up;
+    bit was_known = band_known;
+    bit did_start = starts;
     if (!loaded) return;
-    current = core_current(VDD);
-    supply_up = VDD > core_knee_v;
+    supply_up = VDD >= startup_supply_v;
     // Icarus 13 reports $isunknown of any concatenation as 1, so each bit is tested alone
     band_known = !$isunknown(B1) && !$isunknown(B0);
+    if (supply_up && !was_up) begin
+      bank_code = 0;
+      pin_code = -1;
+    end
 
     if (band_known) begin
       band_reported = 0;
-      frequency = START_FREQUENCY_HZ;
-      repeat (ITERATIONS) begin
-        swing = amplitude(current, frequency, VDD);
-        frequency = oscillation_frequency(c_fixed_f + c_bank_f[{B1, B0}] +
-                                          varactor_capacitance(VTUNE, swing));
+      if ({30'd0, B1, B0} != pin_code) begin
+        pin_code = {30'd0, B1, B0};
+        bank_due_ps = $realtime + 1.0e12 * bank_delay_s;
+        bank_requests++;
+        if (bank_delay_s <= 0.0) bank_code = pin_code;
       end
-      frequency_hz = frequency;
-      amplitude_vpp = swing;
+      operating_point(bank_code, VTUNE, VDD, TABULATE);
+      frequency_hz = solved_hz;
+      amplitude_vpp = solved_vpp;
+      running_current_a = core_current(VDD, amplitude_vpp);
+      if (!running) time_startup(starting ? start_ps : $realtime);
     end else if (supply_up && !band_reported) begin
       $error("vco_model: band code B1 B0 = %b%b is unknown, so OUTP and OUTN are unknown", B1, B0);
       band_reported = 1;
     end
 
-    CORE_CURRENT = supply_up ? current : 0.0;
-    AMPLITUDE = supply_up ? amplitude_vpp : 0.0;
+    // WARNINGS
+    // Each is given once until the input comes back into its range
+    if (supply_up && VDD < SUPPLY_MIN_V) begin
+      if (!supply_warned)
+        $warning("vco_model: VDD %.3f V is below %.2f V, where the model is not calibrated", VDD,
+                 SUPPLY_MIN_V);
+      supply_warned = 1;
+    end else supply_warned = 0;
+    if (supply_up && (VTUNE < TUNE_MIN_V || VTUNE > TUNE_MAX_V)) begin
+      if (!tune_warned)
+        $warning("vco_model: VTUNE %.3f V is outside %.1f to %.1f V", VTUNE, TUNE_MIN_V,
+                 TUNE_MAX_V);
+      tune_warned = 1;
+    end else tune_warned = 0;
+    if (supply_up && band_known && !starts) begin
+      if (!gain_warned)
+        $warning("vco_model: loop gain at or below one in code %0d at %.3f V, no start-up",
+                 {B1, B0}, VTUNE);
+      gain_warned = 1;
+    end else gain_warned = 0;
+
     half_period_ps = 0.5e12 / frequency_hz;
-    startup_ps = supply_up ? 1.0e12 * startup_delay(amplitude_vpp) : 0.0;
+    drive_levels();
     changes++;
+    if (supply_up != was_up || band_known != was_known || starts != did_start) state_changes++;
+  endtask
+
+  // Only while not running, since the start-up needs it and a VTUNE update should not. Where the
+  // bank takes the pins' code during the start-up, the envelope grows in the bank's code until
+  // then and in the pins' code after, each at its own rate, and the swing is ready no sooner
+  // than the bank.
+  task automatic time_startup(input real from_ps);
+    int code = starting ? start_code : bank_code;
+    real lag = 1.0e-12 * (bank_due_ps - from_ps);
+    real target;
+    real first;
+    real delay;
+    operating_point(pin_code, VTUNE, VDD, TABULATE);
+    target = startup_delay(pin_code, VTUNE, VDD, solved_vpp);
+    if (code == pin_code || lag <= 0.0) delay = target;
+    else begin
+      operating_point(code, VTUNE, VDD, TABULATE);
+      first = startup_delay(code, VTUNE, VDD, solved_vpp);
+      if (target < 0.0) delay = -1.0;
+      else if (first < 0.0) delay = lag + target;
+      else if (first <= lag) delay = lag;
+      else delay = lag + (1.0 - lag / first) * target;
+    end
+    starts = delay >= 0.0;
+    startup_ps = 1.0e12 * delay;
+  endtask
+
+  // Below the start level, and until the swing has grown, the core draws its DC current
+  task automatic drive_levels;
+    if (!loaded) return;
+    CORE_CURRENT = running ? running_current_a : dc_current(VDD);
+    AMPLITUDE = running ? amplitude_vpp : 0.0;
   endtask
 
   always @(VTUNE or VDD or B1 or B0) update();
+
+  // The bank takes the pins' code once no newer code has reached it for bank_delay_s
+  initial begin
+    wait (loaded);
+    forever begin
+      wait (bank_code != pin_code && pin_code >= 0);
+      bank_seen = bank_requests;
+      bank_sleep_ps = bank_due_ps - $realtime > 1.0e-3 ? bank_due_ps - $realtime : 1.0e-3;
+      // verilator lint_off ZERODLY
+      fork
+        #(bank_sleep_ps);
+        wait (bank_requests != bank_seen);
+      join_any
+      disable fork;
+      // verilator lint_on ZERODLY
+      if (bank_requests == bank_seen && pin_code >= 0) begin
+        bank_code = pin_code;
+        update();
+      end
+    end
+  end
 
   // CLOCKS
   task automatic drive_clocks;
@@ -388,18 +659,40 @@ module vco_model #(
     else {OUTP, OUTN} = 2'b00;
   endtask
 
-  // Sleeps for a delay, or until the next input change. The delay is at least 1 fs, so an edge
-  // due within half a femtosecond never spins at a zero delay.
-  task sleep(input real delay_ps);
-    int seen;
-    seen = changes;
-    fork
-      // verilator lint_off ZERODLY
-      #(delay_ps > 1.0e-3 ? delay_ps : 1.0e-3);
-      // verilator lint_on ZERODLY
-      wait (changes != seen);
-    join_any
-    disable fork;
+  task automatic wait_change;
+    seen_changes = changes;
+    wait (changes != seen_changes);
+  endtask
+
+  task automatic wait_state_change;
+    seen_changes = state_changes;
+    wait (state_changes != seen_changes);
+  endtask
+
+  // Sleeps for a delay, or until the next input change (or the next change of state only). The
+  // delay is at least 1 fs, so an edge due within half a femtosecond never spins at a zero delay.
+  // The waits read module variables only, because Verilator 5 dereferenced a freed task argument
+  // in a forked wait that outlived its task.
+  real sleep_ps;
+
+  task sleep(input real delay_ps, input bit state_only);
+    sleep_ps = delay_ps > 1.0e-3 ? delay_ps : 1.0e-3;
+    seen_changes = state_only ? state_changes : changes;
+    // verilator lint_off ZERODLY
+    if (state_only) begin
+      fork
+        #(sleep_ps);
+        wait (state_changes != seen_changes);
+      join_any
+      disable fork;
+    end else begin
+      fork
+        #(sleep_ps);
+        wait (changes != seen_changes);
+      join_any
+      disable fork;
+    end
+    // verilator lint_on ZERODLY
   endtask
 
   initial begin
@@ -408,40 +701,61 @@ module vco_model #(
     CORE_CURRENT = 0.0;
     AMPLITUDE = 0.0;
     read_parameters();
+    prepare_table();
     loaded = 1;
     update();
 
     forever begin
-      // SUPPLY DOWN
+      // WAITING
+      // Start-up is timed from the later of the supply passing the start level and the band
+      // code becoming known, and a supply under the start level arms it again
+      running = 0;
       READY = 0;
+      drive_levels();
       drive_clocks();
-      while (!supply_up) begin
-        seen_changes = changes;
-        wait (changes != seen_changes);
+      while (!(supply_up && band_known && starts)) begin
+        wait_change();
+        drive_clocks();
       end
 
       // START-UP
-      supply_edge_ps = $realtime;
-      drive_clocks();
-      while (supply_up && supply_edge_ps + startup_ps - $realtime >= EDGE_TOLERANCE_PS) begin
-        sleep(supply_edge_ps + startup_ps - $realtime);
+      start_ps = $realtime;
+      start_code = bank_code;
+      starting = 1;
+      time_startup(start_ps);
+      while (supply_up && band_known && starts &&
+             start_ps + startup_ps - $realtime >= EDGE_TOLERANCE_PS) begin
+        sleep(start_ps + startup_ps - $realtime, 0);
         drive_clocks();
       end
-      if (!supply_up) continue;
+      starting = 0;
+      if (!(supply_up && band_known && starts)) continue;
 
       // RUNNING
-      // Edges are placed on the exact half-period grid, so rounding to 1 fs never accumulates
+      // Edges are placed on the exact half-period grid, so rounding to 1 fs never accumulates.
+      // An unknown band code drops READY and makes the clocks unknown until it is known again.
+      running = 1;
       READY = 1;
       phase = 1;
+      drive_levels();
       drive_clocks();
       next_edge_ps = $realtime;
       while (supply_up) begin
+        if (!band_known) begin
+          READY = 0;
+          drive_clocks();
+          while (supply_up && !band_known) wait_state_change();
+          if (!supply_up) break;
+          READY = 1;
+          drive_clocks();
+          next_edge_ps = $realtime;
+        end
         next_edge_ps += half_period_ps;
-        while (supply_up && next_edge_ps - $realtime >= EDGE_TOLERANCE_PS) begin
-          sleep(next_edge_ps - $realtime);
+        while (supply_up && band_known && next_edge_ps - $realtime >= EDGE_TOLERANCE_PS) begin
+          sleep(next_edge_ps - $realtime, 1);
           drive_clocks();
         end
-        if (supply_up) begin
+        if (supply_up && band_known) begin
           phase = !phase;
           drive_clocks();
         end

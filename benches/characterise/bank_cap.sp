@@ -18,7 +18,12 @@ Vin1 in1 0 dc {vdd*(1-bit1)} pulse({vdd*bit1} {vdd*(1-bit1)} 1n 100p 100p 1 2)
 Xdrive0 b0 in0 vdd 0 sg13g2_inv_1
 Xdrive1 b1 in1 vdd 0 sg13g2_inv_1
 
-Xdut tp tn b0 b1 vdd 0 vco_bank
+* CENTRE TAP
+* The tank common mode at mid-supply, through 1 ohm
+Vcentre centre 0 dc {vdd/2}
+Rcentre centre ct 1
+
+Xdut tp tn ct b0 b1 vdd 0 vco_bank
 
 .control
 set num_threads=1
@@ -56,10 +61,10 @@ foreach code 0 1 2 3
   let const.ok_ss[$code] = length(frequency) gt 0
 
 * LARGE SIGNAL
-* The plates settle through their 51 kohm bias resistors within 30 ns of the bit edges.
+* The bit filters and the plates settle within 60 ns of the bit edges.
   destroy all
   let const.tend = 0
-  tran 1p 42n 40n 1p
+  tran 1p 62n 60n 1p
   let const.tend = time[length(time)-1]
   linearize v(tp) v(tn) i(vp) i(vn) v(xdut.xtop0.1) v(xdut.xtop1.1) v(xdut.xtop2.1) v(xdut.xbottom0.1) v(xdut.xbottom1.1) v(xdut.xbottom2.1)
   let n = length(time) - 1
@@ -77,7 +82,7 @@ foreach code 0 1 2 3
   let const.rp_ls[$code] = dv/(qg[n] - qg[0])/1e3
   let const.lsb_ls[$code] = (qlsb[n] - qlsb[0])/dv/w0*1e15
   let const.msb_ls[$code] = (qmsb[n] - qmsb[0])/dv/w0*1e15
-  let const.ok_ls[$code] = (const.tend gt 41.99e-9)*(dv gt 0)
+  let const.ok_ls[$code] = (const.tend gt 61.99e-9)*(dv gt 0)
 end
 
 * RESULTS

@@ -3,6 +3,8 @@ set cases [file join $root tests cases model]
 set model [file join $root model vco_model.sv]
 set testbench [file join $root tests model vco_model_tb.sv]
 set compare [file join $root benches model_compare.sv]
+set benchmark [file join $root tests model vco_model_bench.sv]
+set fit_test [file join $root tests model fit_test.tcl]
 set build_seconds 900
 set run_seconds 120
 
@@ -97,16 +99,18 @@ foreach tool {iverilog vvp verilator timeout} {
 }
 
 # BUILDS
-# Icarus first, then both Verilator builds side by side
+# Icarus first, then both Verilator builds side by side. The benchmark is built twice in Icarus,
+# with the table and with the equations evaluated at every update.
 set binaries {}
-foreach top {vco_model_tb model_compare} source [list $testbench $compare] {
+foreach {top source options} [list vco_model_tb $testbench {} model_compare $compare {} \
+        vco_model_bench $benchmark {} vco_model_bench_direct $benchmark {-Pvco_model_bench.TABULATE=0}] {
     set name icarus_build_$top
     if {"iverilog" in $tools_missing || "vvp" in $tools_missing || "timeout" in $tools_missing} {
         report $name "iverilog, vvp or timeout is not on the PATH"
         continue
     }
     set output [file join $scratch $top.vvp]
-    set result [run $build_seconds [list iverilog -g2012 -o $output $model $source]]
+    set result [run $build_seconds [list iverilog -g2012 {*}$options -o $output $model $source]]
     if {[dict get $result code] ne "0"} {
         report $name "[problem_of $result]: [last_lines [dict get $result output]]"
     } elseif {[string trim [dict get $result output]] ne ""} {
@@ -151,14 +155,14 @@ if {"verilator" in $tools_missing || "timeout" in $tools_missing} {
 # Each bad file must end the run with a non-zero exit and a $fatal message that names the fault.
 set fatal_marker {^(FATAL|\[\d+\] %Fatal): }
 set bad_files {
-    missing_parameter       {missing parameter startup_tau_s}
-    garbled_value           {parameter varactor_f: value '2\.22517e-13x' is not a number}
-    wrong_table_length      {parameter tank_ohm has 4 values but tank_hz has 5}
+    missing_parameter       {missing parameter startup_bias_tau_s}
+    garbled_value           {parameter varactor_f: value '2\.04847e-13x' is not a number}
+    wrong_table_length      {parameter tank_ohm has 8 values but tank_hz has 9}
     not_rising              {parameter varactor_volts does not rise \(value 12, 0\.2, after 0\.3\)}
-    repeated_parameter      {parameter core_knee_v is repeated, first given on line 9}
+    repeated_parameter      {parameter core_knee_v is repeated, first given on line 11}
     unknown_parameter       {unknown parameter core_knee$}
     non_positive_inductance {parameter inductance_h must be positive}
-    empty_value             {parameter startup_t0_s has 0 values, 1 expected}
+    empty_value             {parameter startup_bias_tau_s has 0 values, 1 expected}
 }
 
 proc expect_fatal {name command pattern} {
@@ -196,7 +200,7 @@ proc regex_quote {text} {
 }
 
 set point_indices {}
-for {set index 0} {$index < 20} {incr index} {
+for {set index 0} {$index < 28} {incr index} {
     lappend point_indices $index
 }
 set good [file join $cases good.params]
@@ -204,7 +208,7 @@ set points_file [file join $cases points.txt]
 set frequencies {}
 foreach simulator {icarus verilator} {
     if {![dict exists $binaries $simulator,vco_model_tb]} {
-        foreach case [concat good [dict keys $bad_files] missing_file no_plusarg] {
+        foreach case [concat good known_answers [dict keys $bad_files] missing_file no_plusarg] {
             report ${simulator}_$case "the testbench was not built"
         }
     } else {
@@ -219,6 +223,22 @@ foreach simulator {icarus verilator} {
             report ${simulator}_good "PASS printed after '$failure'"
         } else {
             report ${simulator}_good ""
+        }
+
+        set result [run $run_seconds [concat $command [list +parameters=[file join $cases flat.params] +known_answers]]]
+        set output [dict get $result output]
+        if {[dict get $result code] ne "0"} {
+            report ${simulator}_known_answers "[problem_of $result]: [last_lines $output]"
+        } elseif {![regexp -line {^PASS$} $output]} {
+            report ${simulator}_known_answers "no PASS line: [last_lines $output]"
+        } elseif {[regexp -line {^failed: .*$} $output failure]} {
+            report ${simulator}_known_answers "PASS printed after '$failure'"
+        } elseif {![regexp {VTUNE 1\.100 V is outside 0\.1 to 1\.0 V} $output]} {
+            report ${simulator}_known_answers "no warning for VTUNE at 1.1 V"
+        } elseif {![regexp {VDD 0\.850 V is below 1\.08 V} $output]} {
+            report ${simulator}_known_answers "no warning for VDD at 0.85 V"
+        } else {
+            report ${simulator}_known_answers ""
         }
 
         foreach {case pattern} $bad_files {
@@ -248,9 +268,9 @@ foreach simulator {icarus verilator} {
               || $startup <= 0} {
         report ${simulator}_compare "no positive startup_s line: [last_lines $output]"
     } elseif {[lsort -integer [dict keys $points]] ne $point_indices} {
-        report ${simulator}_compare "point lines [lsort -integer [dict keys $points]], 0 to 19 expected"
-    } elseif {![regexp -line {^points = 20$} $output]} {
-        report ${simulator}_compare "no 'points = 20' line: [last_lines $output]"
+        report ${simulator}_compare "point lines [lsort -integer [dict keys $points]], 0 to 27 expected"
+    } elseif {![regexp -line {^points = 28$} $output]} {
+        report ${simulator}_compare "no 'points = 28' line: [last_lines $output]"
     } else {
         report ${simulator}_compare ""
         dict set frequencies $simulator $points
@@ -281,6 +301,73 @@ if {[dict size $frequencies] != 2} {
         set problem [format "largest relative difference %.3g" $worst]
     }
     report simulators_agree $problem
+}
+
+# FITS
+# The model bench's fits on synthetic start-up records
+set result [run $run_seconds [list tclsh $fit_test]]
+if {[dict get $result code] ne "0"} {
+    report fits "[problem_of $result]: [last_lines [dict get $result output]]"
+} elseif {![regexp -line {^(\d+) passed, 0 failed$} [dict get $result output] -> count] || $count == 0} {
+    report fits "no clean summary line: [last_lines [dict get $result output]]"
+} else {
+    report fits ""
+}
+
+# BENCHMARK
+# Wall times in Icarus on the realistic parameter file, each less the time to read the file and
+# start. The pass needs the equations to be evaluated at least twenty times less often per VTUNE
+# update than without the table, a count that a loaded machine cannot move.
+set update_count 10000
+set edge_count 50000
+set direct_count 200
+proc timed {command} {
+    set start [clock milliseconds]
+    set result [run $::run_seconds $command]
+    dict set result seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    return $result
+}
+proc lookups_of {output} {
+    if {![regexp -line {^lookups_per_update = (\S+)$} $output -> count] || ![string is double -strict $count]} {
+        return ""
+    }
+    return $count
+}
+if {![dict exists $binaries icarus,vco_model_bench] || ![dict exists $binaries icarus,vco_model_bench_direct]} {
+    report benchmark "the benchmark was not built"
+} else {
+    set command [concat [dict get $binaries icarus,vco_model_bench] [list +parameters=$good]]
+    set direct [concat [dict get $binaries icarus,vco_model_bench_direct] [list +parameters=$good]]
+    set base [timed $command]
+    set updates [timed [concat $command +updates=$update_count]]
+    set edges [timed [concat $command +edges=$edge_count]]
+    set equations [timed [concat $direct +updates=$direct_count]]
+    set problem ""
+    foreach {name result} [list base $base updates $updates edges $edges equations $equations] {
+        if {[dict get $result code] ne "0" && $problem eq ""} {
+            set problem "$name run: [problem_of $result]: [last_lines [dict get $result output]]"
+        }
+    }
+    if {$problem eq ""} {
+        set tabulated [lookups_of [dict get $updates output]]
+        set untabulated [lookups_of [dict get $equations output]]
+        set update_seconds [expr {[dict get $updates seconds] - [dict get $base seconds]}]
+        set edge_seconds [expr {[dict get $edges seconds] - [dict get $base seconds]}]
+        set direct_seconds [expr {([dict get $equations seconds] - [dict get $base seconds]) * $update_count / $direct_count}]
+        puts [format "benchmark: %d VTUNE updates %.2f s, %d output edges %.2f s, ratio %.2f" \
+            $update_count $update_seconds $edge_count $edge_seconds [expr {$update_seconds / max($edge_seconds, 1e-3)}]]
+        puts [format "benchmark: without the table %d updates take about %.1f s (from %d)" $update_count $direct_seconds $direct_count]
+        if {$tabulated eq "" || $untabulated eq ""} {
+            set problem "no lookups_per_update line"
+        } else {
+            puts [format "benchmark: C-V evaluations per update %.3f with the table, %.3f without" $tabulated $untabulated]
+            if {$untabulated <= 0 || 20 * $tabulated > $untabulated} {
+                set problem [format "%.3f C-V evaluations per update against %.3f without the table, under a twentieth expected" \
+                    $tabulated $untabulated]
+            }
+        }
+    }
+    report benchmark $problem
 }
 
 file delete -force $scratch

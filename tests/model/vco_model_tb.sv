@@ -4,15 +4,42 @@ module vco_model_tb;
   import vco_model_text::*;
 
   localparam int CODES = 4;
-  localparam int TUNINGS = 5;
-  localparam int SUPPLIES = 10;
+  localparam int TUNINGS = 7;
   localparam int SETTLE_PERIODS = 20;
   localparam int MEASURED_PERIODS = 64;
   localparam real TIMEOUT_PS = 1.0e6;
   localparam real STARTUP_TOLERANCE_PS = 1.0;
   localparam real NOMINAL_VDD = 1.2;
+  localparam real PI = 3.14159265358979323846;
 
-  real vtune = 0.1;
+  // KNOWN ANSWERS
+  // The values of tests/cases/model/flat.params, typed again so that a file or an equation that
+  // changes them fails. With flat tables every output has a closed form.
+  localparam real FLAT_INDUCTANCE = 2.0e-9;
+  localparam real FLAT_FIXED = 200.0e-15;
+  localparam real FLAT_VARACTOR = 150.0e-15;
+  localparam real FLAT_CODE3_OHM = 400.0;
+  localparam real FLAT_CODE0_OHM = 200.0;
+  localparam real FLAT_KNEE = 0.7;
+  localparam real FLAT_DC_KNEE = 0.6;
+  localparam real FLAT_DC_SLOPE = 3.0e-3;
+  localparam real FLAT_SLOPE = 4.0e-3;
+  localparam real FLAT_PER_VPP = -0.5e-3;
+  localparam real FLAT_GAIN = 2.0;
+  localparam real FLAT_CEILING = 1.8;
+  localparam real FLAT_START_SUPPLY = 0.8;
+  localparam real FLAT_CONDUCTANCE = 8.0e-3;
+  localparam real FLAT_CONDUCTANCE_PER_V = 10.0e-3;
+  localparam real FLAT_BIAS_TAU = 1.0e-9;
+  localparam real FLAT_PUSHING = 50.0e6;
+  localparam real FLAT_CORNER_SUPPLY = 1.2;
+  localparam real FLAT_BANK_DELAY = 4.0e-9;
+  localparam real BANK_SETTLE_PS = 100.0e3;  // beyond the bank's delay at every corner
+  localparam real RELATIVE_TOLERANCE = 1.0e-6;
+
+  real flat_bank[CODES] = '{200.0e-15, 150.0e-15, 100.0e-15, 50.0e-15};
+
+  real vtune = 0.5;
   real vdd = 0.0;
   logic b1 = 0;
   logic b0 = 0;
@@ -44,28 +71,23 @@ module vco_model_tb;
     failure_count++;
   endtask
 
-  // FILE VALUES
-  string parameter_file;
-  real core_knee_v;
-  real startup_t0_s;
-  real startup_tau_s;
+  function automatic bit close_to(input real value, input real expected);
+    real difference = value - expected;
+    if (difference < 0.0) difference = -difference;
+    return difference <= RELATIVE_TOLERANCE * (expected < 0.0 ? -expected : expected);
+  endfunction
 
-  task automatic read_value(input string name, output real value);
-    string line;
-    string token;
-    int handle;
-    bit found = 0;
-    handle = $fopen(parameter_file, "r");
-    if (handle == 0) $fatal(1, "vco_model_tb: cannot open %s", parameter_file);
-    while ($fgets(line, handle) > 0)
-      if (word(line, 0) == name) begin
-        token = word(line, 1);
-        if (!is_number(token)) $fatal(1, "vco_model_tb: %s: %s is not a number", parameter_file, name);
-        void'($sscanf(token, "%f", value));
-        found = 1;
-      end
-    $fclose(handle);
-    if (!found) $fatal(1, "vco_model_tb: %s holds no %s", parameter_file, name);
+  task check(input string what, input real value, input real expected);
+    $display("%s: %.9e, %.9e expected", what, value, expected);
+    if (!close_to(value, expected))
+      fail($sformatf("%s is %.9e, %.9e expected", what, value, expected));
+  endtask
+
+  // READY moves on the model's 1 fs grid, so a delay is held to a picosecond
+  task check_delay(input string what, input real value_ps, input real expected_ps);
+    $display("%s: %.3f ps, %.3f ps expected", what, value_ps, expected_ps);
+    if (value_ps > expected_ps + STARTUP_TOLERANCE_PS || value_ps < expected_ps - STARTUP_TOLERANCE_PS)
+      fail($sformatf("%s is %.3f ps, %.3f ps expected", what, value_ps, expected_ps));
   endtask
 
   // MONITORS
@@ -121,32 +143,6 @@ module vco_model_tb;
     disable fork;
   endtask
 
-  // Starts from a supply below the knee
-  real supply_edge_ps;
-  real expected_ps;
-
-  task start_up(input int code, input real tune);
-    set_code(code);
-    vtune = tune;
-    #100;
-    supply_edge_ps = $realtime;
-    vdd = NOMINAL_VDD;
-    wait_ready();
-    if (!ready_seen) begin
-      fail($sformatf("READY did not rise within 1 us in code %0d at %0.2f V", code, tune));
-      return;
-    end
-    expected_ps = 1.0e12 * (startup_t0_s + startup_tau_s * $ln(amplitude / 1.0e-3));
-    $display("start-up in code %0d at %0.2f V: %0.3f ps, %0.3f ps expected", code, tune,
-             $realtime - supply_edge_ps, expected_ps);
-    if (!($realtime > supply_edge_ps))
-      fail($sformatf("READY rose with the supply edge in code %0d at %0.2f V", code, tune));
-    if ($realtime - supply_edge_ps > expected_ps + STARTUP_TOLERANCE_PS ||
-        $realtime - supply_edge_ps < expected_ps - STARTUP_TOLERANCE_PS)
-      fail($sformatf("READY rose %0.3f ps after the supply edge in code %0d at %0.2f V, %0.3f ps expected",
-                     $realtime - supply_edge_ps, code, tune, expected_ps));
-  endtask
-
   real first_edge_ps;
 
   task measure(output real frequency);
@@ -169,39 +165,188 @@ module vco_model_tb;
     frequency = MEASURED_PERIODS / (($realtime - first_edge_ps) * 1.0e-12);
   endtask
 
-  task expect_stopped(input string when);
-    if (ready !== 1'b0 || outp !== 1'b0 || outn !== 1'b0 || core_current != 0.0 || amplitude != 0.0)
-      fail($sformatf("%s: READY %b OUTP %b OUTN %b CORE_CURRENT %g AMPLITUDE %g, all 0 expected",
-                     when, ready, outp, outn, core_current, amplitude));
+  // From 0 V, returns the time from the supply step to READY, or -1
+  real supply_edge_ps;
+
+  task start_up(input int code, input real tune, input real supply, output real delay_ps);
+    vdd = 0.0;
+    set_code(code);
+    vtune = tune;
+    #100;
+    supply_edge_ps = $realtime;
+    vdd = supply;
+    wait_ready();
+    delay_ps = ready_seen ? $realtime - supply_edge_ps : -1.0;
+    if (!ready_seen)
+      fail($sformatf("READY did not rise within 1 us in code %0d at %0.2f V", code, tune));
   endtask
 
-  // SEQUENCE
+  task expect_down(input string when);
+    if (ready !== 1'b0 || outp !== 1'b0 || outn !== 1'b0 || amplitude != 0.0)
+      fail($sformatf("%s: READY %b OUTP %b OUTN %b AMPLITUDE %g, all 0 expected", when, ready, outp,
+                     outn, amplitude));
+  endtask
+
+  // CLOSED FORMS
+  function automatic real flat_capacitance(input int code);
+    return FLAT_FIXED + flat_bank[code] + FLAT_VARACTOR;
+  endfunction
+
+  // Code 0 has three unit cells on and code 3 none, and the loss of each cell is a third of the
+  // difference between the two tables
+  function automatic real flat_resistance(input int code);
+    real cells_on = code == 0 ? 3.0 : code == 1 ? 2.0 : code == 2 ? 1.0 : 0.0;
+    return 1.0 / (1.0 / FLAT_CODE3_OHM + (1.0 / FLAT_CODE0_OHM - 1.0 / FLAT_CODE3_OHM) * cells_on / 3.0);
+  endfunction
+
+  function automatic real flat_swing(input int code, input real supply);
+    real transfer = FLAT_GAIN * 8.0 / PI * flat_resistance(code);
+    real swing = transfer * FLAT_SLOPE * (supply - FLAT_KNEE) / (1.0 - transfer * FLAT_PER_VPP);
+    return swing < FLAT_CEILING * supply ? swing : FLAT_CEILING * supply;
+  endfunction
+
+  function automatic real flat_current(input int code, input real supply);
+    return FLAT_SLOPE * (supply - FLAT_KNEE) + FLAT_PER_VPP * flat_swing(code, supply);
+  endfunction
+
+  function automatic real flat_frequency(input int code, input real supply);
+    return 1.0 / (2.0 * PI * $sqrt(FLAT_INDUCTANCE * flat_capacitance(code))) +
+           FLAT_PUSHING * (supply - FLAT_CORNER_SUPPLY);
+  endfunction
+
+  function automatic real flat_gain(input int code, input real supply);
+    return (FLAT_CONDUCTANCE + FLAT_CONDUCTANCE_PER_V * (supply - FLAT_CORNER_SUPPLY)) *
+           flat_resistance(code);
+  endfunction
+
+  function automatic real flat_delay_ps(input int code, input real supply);
+    real gain = flat_gain(code, supply);
+    return 1.0e12 * (2.0 * flat_resistance(code) * flat_capacitance(code) *
+                     ($ln(flat_swing(code, supply) / 1.0e-3) + 0.5 * $ln(0.81 / 0.19)) +
+                     gain * FLAT_BIAS_TAU) / (gain - 1.0);
+  endfunction
+
+  // From power-up the bank holds code 0 for the bank delay, so the envelope grows in code 0 until
+  // then and in the pins' code after
+  function automatic real flat_ready_ps(input int code, input real supply);
+    real first = flat_delay_ps(0, supply);
+    real lag = 1.0e12 * FLAT_BANK_DELAY;
+    if (code == 0) return first;
+    if (first <= lag) return lag;
+    return lag + (1.0 - lag / first) * flat_delay_ps(code, supply);
+  endfunction
+
+  // SEQUENCES
   real tunings[TUNINGS];
   real frequencies[CODES][TUNINGS];
-  real supplies[SUPPLIES];
-  real last_current;
+  real frequency;
+  real delay_ps;
+  real tabulated_hz;
+  real direct_hz;
+  real worst;
   logic unknown_probe;
 
-  initial begin
-    tunings = '{0.1, 0.25, 0.55, 0.85, 1.0};
-    if (!$value$plusargs("parameters=%s", parameter_file))
-      $fatal(1, "vco_model_tb: no +parameters=FILE plusarg");
-
-    // The model reads and checks its file at time 0
+  task known_answers;
+    // Below the start level the core draws its DC current and never starts
+    vdd = FLAT_START_SUPPLY - 0.05;
     #1;
-    read_value("core_knee_v", core_knee_v);
-    read_value("startup_t0_s", startup_t0_s);
-    read_value("startup_tau_s", startup_tau_s);
-    checking = 1;
-    expect_stopped("before the supply edge");
+    expect_down("below the start level");
+    check("DC current below the start level", core_current,
+          FLAT_DC_SLOPE * (FLAT_START_SUPPLY - 0.05 - FLAT_DC_KNEE));
+    wait_ready();
+    if (ready_seen) fail("READY rose below the start level");
 
-    // START-UP
-    start_up(0, 0.1);
+    // START-UP, FREQUENCY, CURRENT AND SWING
+    for (int code = 0; code < CODES; code++) begin
+      start_up(code, 0.5, NOMINAL_VDD, delay_ps);
+      check_delay($sformatf("start-up delay in code %0d", code), delay_ps,
+            flat_ready_ps(code, NOMINAL_VDD));
+      measure(frequency);
+      check($sformatf("frequency in code %0d, Hz", code), frequency,
+            flat_frequency(code, NOMINAL_VDD));
+      check($sformatf("swing in code %0d, Vpp", code), amplitude, flat_swing(code, NOMINAL_VDD));
+      check($sformatf("current in code %0d, A", code), core_current,
+            flat_current(code, NOMINAL_VDD));
+    end
+
+    // A supply on the ceiling moves the frequency by the pushing term
+    vdd = 1.32;
+    measure(frequency);
+    check("frequency in code 3 at 1.32 V, Hz", frequency, flat_frequency(3, 1.32));
+    check("swing at 1.32 V on the ceiling, Vpp", amplitude, FLAT_CEILING * 1.32);
+    check("current at 1.32 V, A", core_current, flat_current(3, 1.32));
+
+    // VTUNE outside its range gives a warning, which tests/model/run_tests.tcl looks for
+    vtune = 1.1;
+    #1;
+    vtune = 0.5;
+    #1;
+
+    // A dip under the start level arms the start-up again
+    vdd = FLAT_START_SUPPLY - 0.01;
+    #1;
+    expect_down("during a dip under the start level");
+    #1000;
+    supply_edge_ps = $realtime;
+    vdd = NOMINAL_VDD;
+    wait_ready();
+    check_delay("start-up delay after a dip", $realtime - supply_edge_ps,
+          flat_ready_ps(3, NOMINAL_VDD));
+
+    // A new code reaches the tank after the bank delay
+    set_code(1);
+    #(0.5e12 * FLAT_BANK_DELAY);
+    check("swing half the bank delay after a change to code 1, Vpp", amplitude,
+          flat_swing(3, NOMINAL_VDD));
+    #(0.5e12 * FLAT_BANK_DELAY + 1.0);
+    check("swing just after the bank delay, Vpp", amplitude, flat_swing(1, NOMINAL_VDD));
+    set_code(3);
+    #(BANK_SETTLE_PS);
+
+    // Start-up timed from the band code becoming known
+    unknown_probe = 1'bx;
+    if ($isunknown(unknown_probe)) begin
+      checking = 0;
+      vdd = 0.0;
+      b1 = 1'bx;
+      b0 = 1'b0;
+      #100;
+      vdd = NOMINAL_VDD;
+      #(10.0 * flat_delay_ps(2, NOMINAL_VDD));
+      if (ready !== 1'b0) fail($sformatf("READY is %b with the band code unknown", ready));
+      if (!$isunknown(outp) || !$isunknown(outn))
+        fail($sformatf("OUTP %b OUTN %b with the band code unknown at power-up", outp, outn));
+      supply_edge_ps = $realtime;
+      b1 = 1'b1;
+      #1;
+      checking = 1;
+      wait_ready();
+      check_delay("start-up delay from the band code becoming known",
+            $realtime - supply_edge_ps, flat_ready_ps(2, NOMINAL_VDD));
+    end else begin
+      $display("unknown band code not run: this simulator has two-state logic only");
+    end
+
+    // Code 0 at 0.85 V is over the start level but under a loop gain of one, so it never starts
+    vdd = 0.0;
+    set_code(0);
+    #100;
+    vdd = 0.85;
+    wait_ready();
+    if (ready_seen) fail("READY rose in code 0 at 0.85 V, where the loop gain is under one");
+    $display("no start-up in code 0 at 0.85 V with a loop gain of %.3f", flat_gain(0, 0.85));
+  endtask
+
+  task generic;
+    tunings = '{0.1, 0.25, 0.4, 0.55, 0.7, 0.85, 1.0};
+    start_up(0, 0.1, NOMINAL_VDD, delay_ps);
+    if (!(delay_ps > 0.0)) fail("READY rose with the supply edge");
 
     // FREQUENCY
     for (int code = 0; code < CODES; code++)
       for (int i = 0; i < TUNINGS; i++) begin
         set_code(code);
+        if (i == 0) #(BANK_SETTLE_PS);
         vtune = tunings[i];
         measure(frequencies[code][i]);
         $display("code %0d vtune %0.2f frequency_hz %.9e", code, tunings[i], frequencies[code][i]);
@@ -217,48 +362,59 @@ module vco_model_tb;
           fail($sformatf("%0.2f V: frequency does not rise from code %0d to %0d", tunings[i],
                          code - 1, code));
 
-    // SUPPLY
-    vdd = 0.0;
-    #1;
-    expect_stopped("after the supply fell to 0 V");
-    supplies = '{0.0, 0.3, 0.6, core_knee_v - 0.01, core_knee_v + 0.01, 0.8, 1.0, 1.08, 1.2, 1.32};
-    last_current = 0.0;
-    foreach (supplies[i]) begin
-      vdd = supplies[i];
-      #1;
-      $display("vdd %0.4f core_current_a %.6e", vdd, core_current);
-      if (vdd < core_knee_v) begin
-        expect_stopped($sformatf("at %0.4f V, below the knee", vdd));
-      end else begin
-        if (!(core_current > last_current))
-          fail($sformatf("current %g A at %0.4f V does not rise above %g A", core_current, vdd,
-                         last_current));
-        last_current = core_current;
-      end
-    end
-    vdd = 0.5;
-    #1;
-    expect_stopped("after the supply fell to 0.5 V");
-    start_up(3, 1.0);
+    // TABLE AGAINST THE EQUATIONS
+    worst = 0.0;
+    for (int code = 0; code < CODES; code++)
+      for (int step = 0; step <= 120; step++)
+        for (int level = 0; level < 3; level++) begin
+          tabulated_hz = vco.frequency_at(code, -0.1 + 0.01 * step, 1.08 + 0.12 * level, 1);
+          direct_hz = vco.frequency_at(code, -0.1 + 0.01 * step, 1.08 + 0.12 * level, 0);
+          if ((tabulated_hz - direct_hz) / direct_hz > worst)
+            worst = (tabulated_hz - direct_hz) / direct_hz;
+          if ((direct_hz - tabulated_hz) / direct_hz > worst)
+            worst = (direct_hz - tabulated_hz) / direct_hz;
+        end
+    $display("table against the equations: %.3g%% worst", 100.0 * worst);
+    if (worst > 1.0e-4)
+      fail($sformatf("tabulated frequency %.3g%% from the equations, 0.01%% allowed", 100.0 * worst));
 
-    // UNKNOWN BAND
+    // UNKNOWN BAND WHILE RUNNING
     unknown_probe = 1'bx;
     if ($isunknown(unknown_probe)) begin
       checking = 0;
       $display("the model reports the unknown band code next");
       b1 = 1'bx;
       #1;
-      if (!$isunknown(outp) || !$isunknown(outn))
-        fail($sformatf("B1 unknown leaves OUTP %b OUTN %b known", outp, outn));
+      if (!$isunknown(outp) || !$isunknown(outn) || ready !== 1'b0)
+        fail($sformatf("B1 unknown leaves OUTP %b OUTN %b READY %b", outp, outn, ready));
       b1 = 1'b1;
       #1;
       checking = 1;
-      if ($isunknown(outp) || $isunknown(outn) || outn !== ~outp)
-        fail($sformatf("OUTP %b OUTN %b after B1 is known again", outp, outn));
-      measure(frequencies[0][0]);
+      if (ready !== 1'b1 || outn !== ~outp)
+        fail($sformatf("OUTP %b OUTN %b READY %b after B1 is known again", outp, outn, ready));
+      measure(frequency);
     end else begin
       $display("unknown band code not run: this simulator has two-state logic only");
     end
+
+    // SUPPLY DOWN
+    vdd = 0.0;
+    #1;
+    expect_down("after the supply fell to 0 V");
+    if (core_current != 0.0) fail($sformatf("CORE_CURRENT %g A at 0 V", core_current));
+  endtask
+
+  initial begin
+    if (!$value$plusargs("parameters=%s", failures))
+      $fatal(1, "vco_model_tb: no +parameters=FILE plusarg");
+    failures = "";
+
+    // The model reads and checks its file at time 0
+    #1;
+    checking = 1;
+    expect_down("before the supply edge");
+    if ($test$plusargs("known_answers")) known_answers();
+    else generic();
 
     if (failure_count > 0) $fatal(1, "vco_model_tb: %0d checks failed:%s", failure_count, failures);
     $display("PASS");

@@ -6,9 +6,10 @@ whose gates sit on the centre tap of the tank inductor, so an amplitude imbalanc
 core current. The pairs are AC-coupled: each gate is driven from the opposite tank node through a
 MIM capacitor and biased from a diode-connected replica of its pair, which gives slow silicon the
 gate drive that the supply alone cannot. The tank holds a lumped 2 nH centre-tapped inductor, a
-back-to-back accumulation varactor tuned from 0.1 to 1.0 V and a 2-bit MIM bank. Two open-drain
-NMOS devices with rppd pull-ups drive the divider input. Supply is 1.08 to 1.32 V, temperature
--40 to 85 C.
+back-to-back accumulation varactor tuned from 0.1 to 1.0 V and a 2-bit MIM bank whose off plates
+are biased from ct. Two open-drain NMOS devices, AC-coupled to the tank and biased at ct, with
+rppd pull-ups drive the divider input. Every thin-oxide device keeps its gate within 1.32 V of its
+other terminals. Supply is 1.08 to 1.32 V, temperature -40 to 85 C.
 
 The core, varactor and bank are drawn in Magic and every whole-VCO bench simulates their
 extraction. The buffer, the inductor and the wiring to it stay schematic with estimated loads
@@ -24,7 +25,7 @@ The datasheet is `doc/datasheet.rst`.
            │ sp                    │                          │          │
        Mp1 ╳ Mp2  gates via C to   │                         OUTN       OUTP ──► divider
            │      tn/tp, on bias_p │                          │          │
-   tp ─────┼────── tn ─────────────┤                         Mb2 (tp)   Mb1 (tn)
+   tp ─────┼────── tn ─────────────┤                     Mb2 (C to tp) Mb1 (C to tn), gates on ct
            │                       │                          │          │
        Mn1 ╳ Mn2  gates via C to   │                         rppd       rppd
            │      tn/tp, on bias_n │                          └────┬─────┘
@@ -36,16 +37,17 @@ The datasheet is `doc/datasheet.rst`.
    bias_p: diode PMOS, a thirtieth of Mp1, fed from VSS through 10 kohm; gates through 10 kohm
 
    tp ─┤├─ gate_p ═ 26 svaricap pairs, well on VTUNE ═ gate_n ─┤├─ tn   gates to VSS through 3.4 kohm
-   tp ─┤├─ switch ─┤├─ tn  (one LSB cell on B0, two on B1, on when the bit is 0), 55 fF fixed
+   tp ─┤├─ switch ─┤├─ tn  (one LSB cell on B0, two on B1, on when the bit is 0), fixed cap_cmim
+            plates on ct through rppd when off, near VSS when on
    tp ── L/2 ── ct ── L/2 ── tn                                  lumped inductor model
 ```
 
 | Block | File | Contents | View |
 |---|---|---|---|
-| vco_core | cells/vco_core.spice, layout/vco_core.tcl | Mn1, Mn2 (26/0.2 um) and Mp1, Mp2 (40/0.13 um) coupled through 340 fF, their replica bias, pseudo-resistances 2 x 180/0.5 um and 2 x 210/0.25 um | drawn |
-| vco_varactor | cells/vco_varactor.spice, layout/vco_varactor.tcl | 26 sg13_hv_svaricap pairs behind two 1.84 pF cap_cmim, gates biased from VSS through 3.4 kohm rppd | drawn |
-| vco_bank | cells/vco_bank.spice, layout/vco_bank.tcl | three cap_cmim, switch, cap_cmim cells of 38.5 fF, bias resistors, two inverters, 55 fF fixed | drawn |
-| vco_buffer | cells/vco_buffer.spice | open-drain 13/0.2 um NMOS, one square of rppd source degeneration, rppd pull-ups | schematic |
+| vco_core | cells/vco_core.spice, layout/vco_core.tcl | Mn1, Mn2 (26/0.2 um) and Mp1, Mp2 (40/0.13 um) coupled through 220 fF, their replica bias, pseudo-resistances 2 x 180/0.5 um and 2 x 210/0.25 um | drawn |
+| vco_varactor | cells/vco_varactor.spice, layout/vco_varactor.tcl | 26 sg13_hv_svaricap pairs behind two 1.84 pF cap_cmim, gates biased from VSS through 3.4 kohm rppd, gate buses on Metal2 and Metal3 | drawn |
+| vco_bank | cells/vco_bank.spice, layout/vco_bank.tcl | three cells of two 93 fF cap_cmim in series through a 41 um switch (a 32 fF step at typical), plates on ct through a transmission gate when off and near VSS when on, filtered band-code inputs and inverters, 73 fF fixed | drawn |
+| vco_buffer | cells/vco_buffer.spice | open-drain 13/0.2 um NMOS coupled through 250 fF and biased at ct through 10 kohm, one square of rppd source degeneration, rppd pull-ups | schematic |
 | vco_inductor | cells/vco_inductor.spice | two coupled halves, 2 nH differential, Q = 10 at 5 GHz and 27 C | model |
 | vco | cells/vco.spice | top level with 15 fF of routing on tp and tn | schematic |
 
