@@ -658,7 +658,7 @@ proc read_steady {name} {
 
 proc write_parameters {path pushing} {
     global inductance c_fixed bank_f varactor_volts varactor_f varactor_share tank_hz tank_ohm \
-        tank_ohm_code0 knee dc_knee dc_slope slope per_vpp gain startup_supply conductance conductance_per_v \
+        tank_ohm_code0 knee dc_knee dc_slope slope per_vpp gain gain_code0 startup_supply conductance conductance_per_v \
         bias_tau supply views bank_delay
     set handle [open $path w]
     puts $handle "# VCO model parameters at $::env(SIGNOFF_CORNER), written by benches/model.tcl from [join $views {, }]"
@@ -677,7 +677,10 @@ proc write_parameters {path pushing} {
     puts $handle [format "core_slope_a_per_v %.6g" $slope]
     puts $handle [format "core_a_per_vpp %.6g" $per_vpp]
     puts $handle [format "amplitude_gain %.6g" $gain]
-    puts $handle "amplitude_ceiling_vpp_per_v 2"
+    puts $handle [format "amplitude_gain_code0 %.6g" $gain_code0]
+    # The rails limit the swing near 2 VDD, and the fast corners pass it by a few percent, so the
+    # ceiling sits 10% above and only holds a fit whose swing term has turned positive
+    puts $handle "amplitude_ceiling_vpp_per_v 2.2"
     puts $handle [format "startup_supply_v %.6g" $startup_supply]
     puts $handle [format "startup_conductance_s %.6g" $conductance]
     puts $handle [format "startup_conductance_s_per_v %.6g" $conductance_per_v]
@@ -690,7 +693,7 @@ proc write_parameters {path pushing} {
 
 proc fit_parameters {} {
     global inductance bank_f varactor_volts varactor_f varactor_share tank_hz tank_ohm supply seed pi \
-        startups steady c_fixed knee dc_knee dc_slope slope per_vpp gain conductance conductance_per_v bias_tau \
+        startups steady c_fixed knee dc_knee dc_slope slope per_vpp gain gain_code0 conductance conductance_per_v bias_tau \
         growth t0 loop_supplies pairs_conductances
     set log [log_of startup_c3]
     set tank_ohm [tank_table $log tank]
@@ -721,8 +724,10 @@ proc fit_parameters {} {
     }
     lassign $fit knee per_vpp
 
-    # Swing over (8/pi) I R(f) at the code-3 point
+    # Swing over (8/pi) I R(f) at each calibration point
     set gain [expr {$swing / (8 / $pi * $current * [interpolate $tank_hz $tank_ohm $hz])}]
+    set gain_code0 [expr {[dict get $calibration swing] / (8 / $pi * [dict get $calibration current] \
+        * [interpolate $tank_hz $::tank_ohm_code0 [dict get $calibration frequency]])}]
 
     # Start-up: G from the growth in code 0 at 0.1 V at small swing, then the bias time constant
     # from its t90, and G's supply term from the loop-gain run. Code 0 has the least loop gain, so
@@ -965,6 +970,7 @@ puts [format "varactor_span_ff = %.4g" [expr {([varactor_average $varactor_volts
     - [varactor_average $varactor_volts $varactor_f $varactor_share 1.0 1.2]) * 1e15}]]
 puts [format "core_ma_per_vpp = %.4g" [expr {$per_vpp * 1e3}]]
 puts [format "amplitude_gain = %.4g" $gain]
+puts [format "amplitude_gain_code0 = %.4g" $gain_code0]
 puts [format "growth_tau_c0_ns = %.4g" [expr {$growth * 1e9}]]
 puts [format "growth_tau_c3_ns = %.4g" [expr {$code3_growth * 1e9}]]
 puts [format "bias_tau_ns = %.4g" [expr {$bias_tau * 1e9}]]

@@ -10,9 +10,11 @@ silicon. A back-to-back accumulation varactor tunes each band from VTUNE, a 2-bi
 selects one of four bands, and two open-drain NMOS devices with on-chip rppd pull-ups drive the
 divider. The tank inductor is a lumped 2 nH centre-tapped model and is not part of the macro.
 
-The macro contains no synthesised logic. The band code reaches the bank switches through two
-transistor-level inverters inside vco_bank, so there is no logic bench, no OpenROAD flow and no
-logic fault.
+The macro contains no synthesised logic. The band code reaches the bank switches through an RC
+filter and a transistor-level inverter for each bit inside vco_bank, so there is no logic bench,
+no OpenROAD flow and no logic fault. A new band code takes effect about 12 ns after the pins at
+typical and 16 ns at slow_hot (the model bench's bank_delay run), and at power-up the bank holds
+code 0 for that long.
 
 Pins
 ----
@@ -57,8 +59,9 @@ Every row of the specification and of the project is listed below with its worst
 the corners where it is judged. The columns are:
 
 - Schematic: every block from its schematic, ``make schematic`` (``signoff sim signoff/vco.toml
-  BENCHES --schematic --samples 0``). The fixed bank capacitor is sized for the drawn VCO, so
-  the schematic, which lacks about 75 fF of layout capacitance, runs about 8% high.
+  BENCHES --schematic --samples 0``), with 126 fF on each tank node for the drawn blocks' tank
+  wiring (``benches/tank_wiring_schematic.spice``), which puts its bands within 0.8% of the
+  drawn ones at typical.
 - Extracted: the core, varactor and bank from their extraction, the buffer, inductor and routing
   from their schematics, in the release run ``signoff run signoff/vco.toml --release``, which
   makes the same checks as CI.

@@ -325,7 +325,9 @@ Real-number model
 - Running, the core draws I = k (VDD - V_knee) + a A, and the swing is A = g (8/pi) I R(f, code),
   solved together, up to 2 VDD. Before it starts the core draws its DC current, a line of its own.
   R(f, code) comes from two tables, code 3 and code 0, with the bank's loss scaled by the number
-  of cells that are on.
+  of cells that are on, and so does g, which is fitted at a point in each of the two codes. With
+  one g, fitted in code 3, the swing read 10.3% high in code 0 at 0.1 V at slow_hot (``sim model
+  slow_hot``), where the tank's large-signal loss exceeds its small-signal table.
 - The envelope grows at 1/tau = (G R - 1)/(2 R C), with R and C the tank's at the setting and G the
   pairs' conductance, which moves with the supply. The pairs' bias settles with tau_b, so the
   swing reaches 90% after (2 R C (ln(A/1 mV) + 0.725) + G R tau_b)/(G R - 1).
@@ -462,6 +464,11 @@ Design failures
   the bank holds every cell on until its input filters charge, and the VCO starts in code 0 and
   then moves. Fix: the model bench measures the bank's delay and the model holds code 0 for that
   long from power-up.
+
+- **Model swing high in code 0 at slow_hot.** With one swing gain, fitted in code 3, the model read
+  10.28% high in code 0 at 0.1 V at slow_hot, over the 10% of its row. Fix: a second gain fitted
+  at the code-0 calibration point, moved with the number of cells on as the loss is. Rerunning the
+  model alone on that run's parameters with the second gain put the worst point at 5.7%.
 
 Attempts on missed limits
 -------------------------

@@ -290,8 +290,9 @@ shared bias and stands open in ``signoff/pending`` until that bias is built.
        slope or time constant left CI green.
      - high
      - Current, amplitude and start-up rows; growth rate from the tank at each setting; start-up
-       timed from the loop-gain supply level and a known code; known-answer tests on flat tables
-       and on a synthetic envelope
+       timed from the loop-gain supply level and a known code, with the bank's own code delay;
+       swing gain fitted in code 3 and code 0; known-answer tests on flat tables and on a
+       synthetic envelope
      - model_current, model_amplitude and model_startup at every corner; tests/model
      - @@DR32
    * - DR33

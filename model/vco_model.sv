@@ -131,7 +131,8 @@ module vco_model #(
   real core_dc_slope_a_per_v;
   real core_slope_a_per_v;
   real core_a_per_vpp;
-  real amplitude_gain;
+  real amplitude_gain;        // code 3
+  real amplitude_gain_code0;
   real amplitude_ceiling_vpp_per_v;
   real startup_supply_v;
   real startup_conductance_s;
@@ -141,7 +142,7 @@ module vco_model #(
   real corner_supply_v;
   real bank_delay_s;
 
-  localparam int NAME_COUNT = 23;
+  localparam int NAME_COUNT = 24;
   string names[NAME_COUNT];
   int defined_on_line[NAME_COUNT];
   real line_values[$];
@@ -217,7 +218,8 @@ module vco_model #(
     return name == "inductance_h" || name == "c_fixed_f" || name == "c_bank_f" ||
            name == "varactor_f" || name == "tank_ohm" || name == "tank_ohm_code0" ||
            name == "core_slope_a_per_v" || name == "core_dc_slope_a_per_v" ||
-           name == "amplitude_gain" || name == "amplitude_ceiling_vpp_per_v" ||
+           name == "amplitude_gain" || name == "amplitude_gain_code0" ||
+           name == "amplitude_ceiling_vpp_per_v" ||
            name == "startup_supply_v" || name == "startup_conductance_s" ||
            name == "corner_supply_v";
   endfunction
@@ -239,6 +241,7 @@ module vco_model #(
     else if (name == "core_slope_a_per_v") core_slope_a_per_v = line_values[0];
     else if (name == "core_a_per_vpp") core_a_per_vpp = line_values[0];
     else if (name == "amplitude_gain") amplitude_gain = line_values[0];
+    else if (name == "amplitude_gain_code0") amplitude_gain_code0 = line_values[0];
     else if (name == "amplitude_ceiling_vpp_per_v") amplitude_ceiling_vpp_per_v = line_values[0];
     else if (name == "startup_supply_v") startup_supply_v = line_values[0];
     else if (name == "startup_conductance_s") startup_conductance_s = line_values[0];
@@ -284,7 +287,7 @@ module vco_model #(
     names = '{"inductance_h", "c_fixed_f", "c_bank_f", "varactor_volts", "varactor_f",
               "varactor_gate_share", "tank_hz", "tank_ohm", "tank_ohm_code0", "core_knee_v",
               "core_dc_knee_v", "core_dc_slope_a_per_v", "core_slope_a_per_v", "core_a_per_vpp",
-              "amplitude_gain", "amplitude_ceiling_vpp_per_v",
+              "amplitude_gain", "amplitude_gain_code0", "amplitude_ceiling_vpp_per_v",
               "startup_supply_v", "startup_conductance_s", "startup_conductance_s_per_v",
               "startup_bias_tau_s", "pushing_hz_per_v", "corner_supply_v", "bank_delay_s"};
     foreach (defined_on_line[i]) defined_on_line[i] = 0;
@@ -479,9 +482,12 @@ module vco_model #(
     return current > 0.0 ? current : 0.0;
   endfunction
 
-  // A = gain (8/pi) I R(f) with I from the line above, solved for A, up to the ceiling
+  // A = gain (8/pi) I R(f) with I from the line above, solved for A, up to the ceiling. The gain
+  // moves from its code-3 value to its code-0 value with the number of cells on, as the loss does.
   function automatic real amplitude(input real frequency, input int code, input real supply);
-    real transfer = amplitude_gain * 8.0 / PI * tank_resistance(frequency, code);
+    int cells_on = (code[0] ? 0 : 1) + (code[1] ? 0 : 2);
+    real gain = amplitude_gain + (amplitude_gain_code0 - amplitude_gain) * cells_on / 3.0;
+    real transfer = gain * 8.0 / PI * tank_resistance(frequency, code);
     real swing;
     real ceiling = amplitude_ceiling_vpp_per_v * supply;
     if (transfer * core_a_per_vpp >= 1.0) return ceiling;

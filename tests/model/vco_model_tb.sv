@@ -26,6 +26,7 @@ module vco_model_tb;
   localparam real FLAT_SLOPE = 4.0e-3;
   localparam real FLAT_PER_VPP = -0.5e-3;
   localparam real FLAT_GAIN = 2.0;
+  localparam real FLAT_GAIN_CODE0 = 1.5;
   localparam real FLAT_CEILING = 1.8;
   localparam real FLAT_START_SUPPLY = 0.8;
   localparam real FLAT_CONDUCTANCE = 8.0e-3;
@@ -200,7 +201,9 @@ module vco_model_tb;
   endfunction
 
   function automatic real flat_swing(input int code, input real supply);
-    real transfer = FLAT_GAIN * 8.0 / PI * flat_resistance(code);
+    real cells_on = code == 0 ? 3.0 : code == 1 ? 2.0 : code == 2 ? 1.0 : 0.0;
+    real gain = FLAT_GAIN + (FLAT_GAIN_CODE0 - FLAT_GAIN) * cells_on / 3.0;
+    real transfer = gain * 8.0 / PI * flat_resistance(code);
     real swing = transfer * FLAT_SLOPE * (supply - FLAT_KNEE) / (1.0 - transfer * FLAT_PER_VPP);
     return swing < FLAT_CEILING * supply ? swing : FLAT_CEILING * supply;
   endfunction

@@ -113,7 +113,8 @@ typical, slow_hot and fast_cold.
 Three faults are planted, each a patch applied to a copy: one finger column of Mn1 drawn on tn
 (tests/faults/layout_finger_swap.patch, caught by LVS in signoff/vco_core.toml), the tank
 routing typed as 150 fF instead of 15 fF (tests/faults/wire_load_tenfold.patch, caught by
-band_high in signoff/vco.toml), and B1 and B0 crossed at the bank's instance
+oscillates_typical in signoff/vco.toml, the shortest row that sees it), and B1 and B0 crossed at
+the bank's instance
 (tests/faults/band_code_swap.patch, caught by model_frequency in signoff/vco.toml).
 
 The project's rule script (`make rules`) measures LU.b and the wide-line spacing on the three
@@ -138,7 +139,8 @@ schematic column is the same run in `make schematic`. The operating-point figure
 both views, because only capacitance is extracted.
 
 Every row that is missed stands in `signoff/pending` with its reason, and so does every figure
-of the plan that is not reached. Every part of the specification is built. The design notes in
+of the plan that is not reached. The specification's later work, a bias shared by lanes with an
+enable and a second lane with the lane coupling checks, is listed there too and not built yet. The design notes in
 `doc/design_notes.rst` give the sizing, the budgets as built, the attempts on missed figures
 and each design failure, and `doc/design_review.rst` the review findings with the run that
 covers each.
