@@ -18,6 +18,9 @@ xvco vdd_pin vddo_pin 0 vtune b1 b0 outp outn vco
 * A differential kick right after the operating point, leaving the common mode where it settled
 iseed xvco.tn xvco.tp dc 0 pulse(0 400u 10p 10p 10p 100p 1)
 .options method=gear reltol=1e-4
+* A run that follows another starts its operating point from the last state, and at slow_cold
+* gmin stepping then settled ct at -1.0 or 2.1 V, so the tank common mode is given as a first guess
+.nodeset v(xvco.ct)=0.5
 
 .control
 set num_threads=1

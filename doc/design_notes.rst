@@ -323,7 +323,7 @@ Real-number model
   with the describing-function weight 2 sin^2 theta, the gate swinging s A/4 about the well, where
   s is the share of the tank swing that reaches the gates.
 - Running, the core draws I = k (VDD - V_knee) + a A, and the swing is A = g (8/pi) I R(f, code),
-  solved together, up to 2 VDD. Before it starts the core draws its DC current, a line of its own.
+  solved together, up to 2.2 VDD. Before it starts the core draws its DC current, a line of its own.
   R(f, code) comes from two tables, code 3 and code 0, with the bank's loss scaled by the number
   of cells that are on, and so does g, which is fitted at a point in each of the two codes. With
   one g, fitted in code 3, the swing read 10.3% high in code 0 at 0.1 V at slow_hot (``sim model
@@ -469,6 +469,20 @@ Design failures
   10.28% high in code 0 at 0.1 V at slow_hot, over the 10% of its row. Fix: a second gain fitted
   at the code-0 calibration point, moved with the number of cells on as the loss is. Rerunning the
   model alone on that run's parameters with the second gain put the worst point at 5.7%.
+
+- **Model current high in code 3 at fast_cold.** The model's swing ceiling of 2 VDD clipped the
+  code-3 swing at 1.32 V, which the transistors pass by 1.4%, and the swing term of the current
+  line turned that into a current 4.1% high (``sim model fast_cold``). Fix: the ceiling at 2.2 VDD,
+  where it only holds a fit whose swing term has turned positive. Rerunning the model alone on
+  that run's parameters put the worst current error at 0.4%.
+
+- **Operating points far outside the rails at slow_cold.** With the new bank, a run that followed
+  another in the same deck started its operating point from the last state, and gmin stepping
+  settled ct at -1.03 V (steady, code 3) or 2.10 V (output, code 0) at slow_cold, so the varactor
+  gates were still recovering at the end of the run and the settle check failed (``make
+  schematic`` and ``sim output slow_cold``). A fresh operating point of the same circuit found ct
+  at 0.44 V. Fix: every deck that solves an operating point gives ct a first guess of 0.5 V by
+  ``.nodeset``, which finds the same 0.44 V without gmin stepping.
 
 Attempts on missed limits
 -------------------------
