@@ -18,9 +18,6 @@ xvco vdd_pin vddo_pin 0 vtune b1 b0 outp outn vco
 * A differential kick right after the operating point, leaving the common mode where it settled
 iseed xvco.tn xvco.tp dc 0 pulse(0 400u 10p 10p 10p 100p 1)
 .options method=gear reltol=1e-4
-* A run that follows another starts its operating point from the last state, and at slow_cold
-* gmin stepping then settled ct at -1.0 or 2.1 V, so the tank common mode is given as a first guess
-.nodeset v(xvco.ct)=0.5
 
 .control
 set num_threads=1
@@ -50,12 +47,30 @@ alter vtune dc = 0.1
 tran 2p 60n
 wrdata band_c0_lo.txt v(xvco.tp) v(xvco.tn) $gates
 
+* FRESH START
+* Each run solves its operating point from scratch. Solved after an earlier transient of the same
+* circuit, it came out with ct far outside the rails (-0.89 V at slow_hot, 2.10 V at slow_cold)
+* and tp 2.5 V away from ct, which the inductor cannot hold at DC. reset drops the save list and
+* the varicap fix, so both are set again.
+reset
+save v(xvco.tp) v(xvco.tn) $gates
+foreach pair $pairs
+  altermod xvco.xvaractor.xpair{$pair}:dsubw tlevc=1
+end
+
 * CODE 0 AT 1.0 V
 alter vb1 dc = $&supply
 alter vb0 dc = $&supply
 alter vtune dc = 1.0
 tran 2p 60n
 wrdata band_c0_hi.txt v(xvco.tp) v(xvco.tn) $gates
+
+* FRESH START
+reset
+save v(xvco.tp) v(xvco.tn) $gates
+foreach pair $pairs
+  altermod xvco.xvaractor.xpair{$pair}:dsubw tlevc=1
+end
 
 * CODE 1 AT 0.1 V
 alter vb1 dc = $&supply
@@ -64,12 +79,26 @@ alter vtune dc = 0.1
 tran 2p 60n
 wrdata band_c1_lo.txt v(xvco.tp) v(xvco.tn) $gates
 
+* FRESH START
+reset
+save v(xvco.tp) v(xvco.tn) $gates
+foreach pair $pairs
+  altermod xvco.xvaractor.xpair{$pair}:dsubw tlevc=1
+end
+
 * CODE 1 AT 1.0 V
 alter vb1 dc = $&supply
 alter vb0 dc = 0
 alter vtune dc = 1.0
 tran 2p 60n
 wrdata band_c1_hi.txt v(xvco.tp) v(xvco.tn) $gates
+
+* FRESH START
+reset
+save v(xvco.tp) v(xvco.tn) $gates
+foreach pair $pairs
+  altermod xvco.xvaractor.xpair{$pair}:dsubw tlevc=1
+end
 
 * CODE 2 AT 0.1 V
 alter vb1 dc = 0
@@ -78,6 +107,13 @@ alter vtune dc = 0.1
 tran 2p 60n
 wrdata band_c2_lo.txt v(xvco.tp) v(xvco.tn) $gates
 
+* FRESH START
+reset
+save v(xvco.tp) v(xvco.tn) $gates
+foreach pair $pairs
+  altermod xvco.xvaractor.xpair{$pair}:dsubw tlevc=1
+end
+
 * CODE 2 AT 1.0 V
 alter vb1 dc = 0
 alter vb0 dc = $&supply
@@ -85,12 +121,26 @@ alter vtune dc = 1.0
 tran 2p 60n
 wrdata band_c2_hi.txt v(xvco.tp) v(xvco.tn) $gates
 
+* FRESH START
+reset
+save v(xvco.tp) v(xvco.tn) $gates
+foreach pair $pairs
+  altermod xvco.xvaractor.xpair{$pair}:dsubw tlevc=1
+end
+
 * CODE 3 AT 0.1 V
 alter vb1 dc = 0
 alter vb0 dc = 0
 alter vtune dc = 0.1
 tran 2p 60n
 wrdata band_c3_lo.txt v(xvco.tp) v(xvco.tn) $gates
+
+* FRESH START
+reset
+save v(xvco.tp) v(xvco.tn) $gates
+foreach pair $pairs
+  altermod xvco.xvaractor.xpair{$pair}:dsubw tlevc=1
+end
 
 * CODE 3 AT 1.0 V
 alter vb1 dc = 0

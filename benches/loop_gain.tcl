@@ -23,9 +23,6 @@ xharness vdd_source vddo_source vdd_source vdd_source tune_source vdd_pin vddo_p
 xvco vdd_pin vddo_pin 0 vtune b1 b0 outp outn vco
 iprobe xvco.tn xvco.tp dc 0 ac 1
 .options method=gear reltol=1e-4
-* A first guess for the tank common mode, without which gmin stepping can settle ct far outside
-* the rails at slow_cold
-.nodeset v(xvco.ct)=0.5
 
 .control
 set num_threads=1

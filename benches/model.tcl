@@ -199,9 +199,6 @@ set whole [string map [list ROOT $root] {
 xharness vdd_source vddo_source b1_drive b0_drive tune_source vdd_pin vddo_pin b1 b0 vtune outp outn 0 vco_harness
 xvco vdd_pin vddo_pin 0 vtune b1 b0 outp outn vco
 .options method=gear reltol=1e-4
-* A first guess for the tank common mode, without which gmin stepping can settle ct far outside
-* the rails at slow_cold
-.nodeset v(xvco.ct)=0.5
 }]
 set header "* model testbench\n.include $env(SIGNOFF_HEADER)\n.include $env(SIGNOFF_NETLIST)\n"
 

@@ -24,9 +24,6 @@ xharness vdd_source vddo_source b1_drive b0_drive tune_source vdd_pin vddo_pin b
 xvco vdd_pin vddo_pin 0 vtune b1 b0 outp outn vco
 iprobe xvco.tn xvco.tp dc 0 ac 1
 .options method=gear reltol=1e-4
-* A first guess for the tank common mode, without which gmin stepping can settle ct far outside
-* the rails at slow_cold
-.nodeset v(xvco.ct)=0.5
 }]
 set header "* phase noise estimate\n.include $env(SIGNOFF_HEADER)\n.include $env(SIGNOFF_NETLIST)\n$fixture"
 

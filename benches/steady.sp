@@ -18,9 +18,6 @@ xvco vdd_pin vddo_pin 0 vtune b1 b0 outp outn vco
 * A differential kick right after the operating point, leaving the common mode where it settled
 iseed xvco.tn xvco.tp dc 0 pulse(0 400u 10p 10p 10p 100p 1)
 .options method=gear reltol=1e-4
-* A run that follows another starts its operating point from the last state, and at slow_cold
-* gmin stepping then settled ct at -1.0 or 2.1 V, so the tank common mode is given as a first guess
-.nodeset v(xvco.ct)=0.5
 
 .control
 set num_threads=1
@@ -63,6 +60,17 @@ echo "gate_boost_n_mv = $&boost_n"
 echo "gate_boost_p_mv = $&boost_p"
 tran 2p 50n
 wrdata steady_c0_lo.txt v(xvco.tp) v(xvco.tn) i(vdd) $gates
+
+* FRESH START
+* Each run solves its operating point from scratch. Solved after an earlier transient of the same
+* circuit, it came out with ct far outside the rails (-0.89 V at slow_hot, 2.10 V at slow_cold)
+* and tp 2.5 V away from ct, which the inductor cannot hold at DC. reset drops the save list and
+* the varicap fix, so both are set again.
+reset
+save v(xvco.tp) v(xvco.tn) i(vdd) v(xvco.xcore.sn) v(xvco.xcore.sp) v(vdd_pin) $gates
+foreach pair $pairs
+  altermod xvco.xvaractor.xpair{$pair}:dsubw tlevc=1
+end
 
 * CODE 3 AT 1.0 V
 alter vb1 dc = 0

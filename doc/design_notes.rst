@@ -476,13 +476,16 @@ Design failures
   where it only holds a fit whose swing term has turned positive. Rerunning the model alone on
   that run's parameters put the worst current error at 0.4%.
 
-- **Operating points far outside the rails at slow_cold.** With the new bank, a run that followed
-  another in the same deck started its operating point from the last state, and gmin stepping
-  settled ct at -1.03 V (steady, code 3) or 2.10 V (output, code 0) at slow_cold, so the varactor
-  gates were still recovering at the end of the run and the settle check failed (``make
-  schematic`` and ``sim output slow_cold``). A fresh operating point of the same circuit found ct
-  at 0.44 V. Fix: every deck that solves an operating point gives ct a first guess of 0.5 V by
-  ``.nodeset``, which finds the same 0.44 V without gmin stepping.
+- **Operating points far outside the rails.** With the new bank, a run that followed another in
+  the same deck solved its operating point from the last transient's state and came out with ct
+  at -1.03 V (steady, code 3, slow_cold), 2.10 V (output, code 0, slow_cold) or -0.89 V (steady,
+  code 3, slow_hot), with tp 2.5 V away from ct, which the inductor cannot hold at DC. The
+  varactor and core gates were then still recovering at the end of the run and the settle check
+  failed (``make schematic``, ``sim output slow_cold`` and the clean-clone CI run at slow_hot). A
+  fresh operating point of the same circuit found ct at 0.43 to 0.44 V. A first guess for ct by
+  ``.nodeset`` cured slow_cold but not slow_hot. Fix: every later run of a deck starts with
+  ``reset``, which solves its operating point from scratch, and sets its save list and the
+  varicap fix again.
 
 Attempts on missed limits
 -------------------------

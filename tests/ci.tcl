@@ -29,6 +29,20 @@ proc counted {label args} {
     expr {$status ? 0 : $bad}
 }
 
+# SIGN-OFF, STARTED FIRST
+# The whole-VCO run keeps every core busy for most of CI, while the test scripts below use one or
+# two, so every configuration starts now, each writing its own log, and is judged at the end.
+set configurations [lsort [glob -nocomplain signoff/*.toml]]
+set configurations [lsearch -all -inline -not -regexp $configurations {(\.limits|/corners)\.toml$}]
+set logs [file join $root build ci]
+file delete -force $logs
+file mkdir $logs
+foreach configuration $configurations {
+    set name [file rootname [file tail $configuration]]
+    exec sh -c {signoff run "$1" > "$2.log" 2>&1; echo $? > "$2.status"} sh $configuration \
+        [file join $logs $name] &
+}
+
 # MEASUREMENT TESTS
 set known [counted tests/run_tests.tcl tclsh tests/run_tests.tcl]
 
@@ -54,17 +68,27 @@ set handle [open signoff/pending]
 puts [string trimright [read $handle]]
 close $handle
 
-# SIGN-OFF
-set configurations [lsort [glob -nocomplain signoff/*.toml]]
-set configurations [lsearch -all -inline -not -regexp $configurations {(\.limits|/corners)\.toml$}]
+# SIGN-OFF RESULTS
+# Each log is printed whole once its run has ended. A run passes only on exit status 0.
 if {[llength $configurations] == 0} {
     puts "FAIL no sign-off configuration in signoff/"
     incr failed
 }
 foreach configuration $configurations {
+    set name [file join $logs [file rootname [file tail $configuration]]]
+    while {![file exists $name.status] || [file size $name.status] == 0} {
+        after 5000
+    }
+    after 100
     puts "== signoff run $configuration"
-    if {[catch {exec signoff run $configuration >@stdout 2>@stderr}]} {
-        puts "FAIL signoff run $configuration"
+    set handle [open $name.log]
+    puts -nonewline [read $handle]
+    close $handle
+    set handle [open $name.status]
+    set status [string trim [read $handle]]
+    close $handle
+    if {$status ne "0"} {
+        puts "FAIL signoff run $configuration (exit status $status)"
         incr failed
     } else {
         incr passed
