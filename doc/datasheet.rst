@@ -61,167 +61,162 @@ the corners where it is judged. The columns are:
 - Schematic: every block from its schematic, ``make schematic`` (``signoff sim signoff/vco.toml
   BENCHES --schematic --samples 0``), with 126 fF on each tank node for the drawn blocks' tank
   wiring (``benches/tank_wiring_schematic.spice``), which puts its bands within 0.8% of the
-  drawn ones at typical.
+  drawn ones at typical. The mismatch sets and the model bench are not run there.
 - Extracted: the core, varactor and bank from their extraction, the buffer, inductor and routing
-  from their schematics, in the release run ``signoff run signoff/vco.toml --release``, which
-  makes the same checks as CI.
-- Model: the real-number model with the parameters of each corner, ``make curves`` (the model
-  bench at every corner).
+  from their schematics, in the clean-clone CI run (``signoff run signoff/vco.toml``, SIGNOFF
+  PASS).
 
-Each figure is the worst over the row's corners, at the corner named where it varies. The
-margin is the distance from the extracted figure to the limit at that worst corner. The model
-column is the model at the row's own setting with each corner's parameters. Its varactor_span
-figure is the model's C-V averaged over the calibration swing, which is larger than the row's
-1.2 Vpp. ``not rerun`` marks the mismatch sets, which ``make schematic``
-leaves out. On an earlier schematic with a 123 fF fixed capacitor the start-up set gave 15.5 ns
-and 1682 mVpp, and with the present 55 fF the imbalance set gave 0.276% (both ``signoff sim
-signoff/vco.toml BENCH --corner CORNER --samples 30 --schematic``). The schematic misses
-oscillates_typical and band_low only because it lacks the drawn blocks' capacitance, for which
-the fixed capacitor was cut from 123 to 55 fF.
+Each figure is the worst over the row's corners, at the corner named where it varies. The margin
+is the distance from the extracted figure to the limit at that worst corner. The model's own
+figures at every corner are in the model section below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 20 16 14 16 10 6
+   :widths: 20 24 16 16 14 10
 
    * - Row
      - Limit
      - Schematic
      - Extracted
-     - Model
      - Margin, extracted
      - Status
    * - oscillates_typical
      - 4.8 to 5.2 GHz at typical, code 2 at 0.55 V
-     - 5.481 GHz (missed)
-     - 5.054 GHz
-     - 5.053 GHz
-     - 146 MHz under 5.2 GHz
+     - 5.062 GHz
+     - 5.056 GHz
+     - 144 MHz under 5.2 GHz
      - met
    * - divider_swing
      - at least 200 mVpp
-     - 712 mVpp, slow_hot
-     - 616 mVpp, slow_hot
-     - not modelled
-     - 416 mVpp
+     - 528 mVpp, slow_hot
+     - 515 mVpp, slow_hot
+     - 315 mVpp
      - met
    * - startup
      - at most 100 ns
-     - 22.2 ns, slow_hot
-     - 34.9 ns, slow_hot
-     - 11.0 ns, slow_hot (code 0, 0.1 V)
-     - 65.1 ns
+     - 31.9 ns, slow_hot
+     - 35.5 ns, slow_hot
+     - 64.5 ns
      - met
    * - startup_mismatch
      - at most 100 ns, 30 samples at slow_cold
-     - not rerun
-     - 16.2 ns, sample 3
-     - not modelled
-     - 83.8 ns
+     - not run
+     - 14.2 ns, sample 17
+     - 85.8 ns
      - met
    * - band_low
      - at most 4.8 GHz
-     - 4.941 GHz, fast_hot (missed at 4 corners)
-     - 4.675 GHz, fast_hot
-     - 4.680 GHz, fast_hot
-     - 125 MHz
+     - 4.656 GHz, fast_hot
+     - 4.698 GHz, fast_hot
+     - 102 MHz
      - met
    * - band_high
      - at least 5.2 GHz
-     - 5.924 GHz, slow_cold
-     - 5.340 GHz, slow_cold
-     - 5.337 GHz, slow_cold
-     - 140 MHz
+     - 5.372 GHz, slow_cold
+     - 5.320 GHz, slow_cold
+     - 120 MHz
      - met
    * - band_overlap
      - at least 20%
-     - 31.6%, slow_hot
-     - 38.0%, slow_hot
-     - 37.7%, slow_hot
-     - 18.0 points
+     - 36.9%, slow_hot
+     - 39.2%, slow_hot
+     - 19.2 points
      - met
    * - swing_slow
      - at least 600 mVpp at both slow corners
-     - 1355 mVpp, slow_hot
-     - 1186 mVpp, slow_hot
-     - 1253 mVpp, slow_hot
-     - 586 mVpp
+     - 1099 mVpp, slow_hot
+     - 1076 mVpp, slow_hot
+     - 476 mVpp
      - met
    * - core_current
      - at most 3.0 mA at typical
-     - 2.02 mA
-     - 2.06 mA
-     - 1.85 mA
-     - 0.94 mA
+     - 2.10 mA
+     - 2.08 mA
+     - 0.92 mA
      - met
    * - amplitude_imbalance
      - at most 5%, 30 samples at typical
-     - not rerun
-     - 0.267%, sample 13
-     - not modelled
-     - 4.73 points
+     - not run
+     - 0.222%, sample 13
+     - 4.78 points
      - met
    * - supply_pushing
      - at most 300 MHz/V at typical
-     - 163.0 MHz/V
-     - 128.7 MHz/V
-     - not modelled
-     - 171 MHz/V
+     - 119.7 MHz/V
+     - 116.1 MHz/V
+     - 184 MHz/V
      - met
    * - model_frequency
      - at most 1%
      - not applicable
-     - 0.203%, slow_hot
-     -  
+     - 0.198%, slow_hot
      - 0.80 points
      - met
    * - phase_noise (stretch, estimate)
      - -105 dBc/Hz at typical
-     - -112.8 dBc/Hz
-     - -114.0 dBc/Hz
-     - not modelled
-     - 9.0 dB
+     - -111.8 dBc/Hz
+     - -112.0 dBc/Hz
+     - 7.0 dB
      - met
    * - startup_final_swing (project)
      - at least 600 mVpp
-     - 1344 mVpp, slow_hot
-     - 1175 mVpp, slow_hot
-     - not modelled
-     - 575 mVpp
+     - 1084 mVpp, slow_hot
+     - 1059 mVpp, slow_hot
+     - 459 mVpp
      - met
    * - startup_final_swing_mismatch (project)
      - at least 600 mVpp, 30 samples at slow_cold
-     - not rerun
-     - 1680 mVpp, sample 8
-     - not modelled
-     - 1080 mVpp
+     - not run
+     - 1643 mVpp, sample 30
+     - 1043 mVpp
+     - met
+   * - model_current (project)
+     - at most 5% at every point and corner
+     - not applicable
+     - 3.14%, slow_cold
+     - 1.86 points
+     - met
+   * - model_amplitude (project)
+     - at most 10% at every point and corner
+     - not applicable
+     - 6.15%, slow_hot
+     - 3.85 points
+     - met
+   * - model_startup (project)
+     - at most 20% or 3 ns, code 0 at 0.1 V and code 3 at 1.0 V
+     - not applicable
+     - 88% of the tolerance, slow_cold
+     - 12 points
      - met
    * - oxide_peak (project)
-     - at most 1.32 V at the fast corners, code 3 at 1.0 V
-     - 1.262 V, fast_cold
-     - 1.218 V, fast_cold
-     - not modelled
-     - 102 mV
+     - at most 1.32 V at the fast corners, start-up and code changes
+     - 1.318 V, fast_cold
+     - 1.318 V, fast_cold
+     - 2 mV
+     - met
+   * - oxide_peak_slow_mismatch (project)
+     - at most 1.32 V, 30 samples at slow_cold and 1.32 V
+     - not run
+     - 1.318 V, sample 16
+     - 2 mV
      - met
    * - varactor_span (project)
      - at least 44 fF
      - 61.3 fF, slow_hot
-     - 58.9 fF, slow_hot
-     - 57.3 fF, fast_hot, at the calibration swing
-     - 14.9 fF
+     - 57.4 fF, slow_hot
+     - 13.4 fF
      - met
    * - plan_loop_gain (stretch)
      - at least 2.5 at both slow corners
-     - 1.47, slow_hot
-     - 1.30, slow_hot
-     - not modelled
-     - 1.20 short
+     - 1.24, slow_hot
+     - 1.22, slow_hot
+     - 1.28 short
      - missed
    * - plan_core_share (stretch)
      - at most 100 fF at typical
-     - 96.9 fF
-     - 135.8 fF
-     - not modelled
-     - 35.8 fF over
+     - 91.3 fF
+     - 112.8 fF
+     - 12.8 fF over
      - missed
 
 The phase noise is an estimate: ngspice has no periodic noise analysis and its devices are
@@ -250,29 +245,29 @@ AMPLITUDE       real out   differential tank swing, Vpp
 READY           logic out  asserted once the start-up delay has passed
 ==============  =========  =====================================================
 
-The model runs in Icarus (``iverilog -g2012``) and in Verilator (``--binary --timing``).
-Against the extracted VCO at every corner:
+The model runs in Icarus (``iverilog -g2012``) and in Verilator (``--binary --timing``). A band
+code takes effect after the bank's own delay (``bank_delay_s``), and at power-up the model holds
+code 0 for that long, as the bank does. VTUNE outside 0.1 to 1.0 V, VDD under 1.08 V and a loop
+gain at or under one each give a warning. Against the extracted VCO at every corner, in the
+clean-clone CI run (worst of 30 points for frequency, current and swing; start-up error over its
+tolerance of 20% or 3 ns, in code 0 at 0.1 V and code 3 at 1.0 V):
 
-==========  ==========  ==========  ==========  ======================  ===========
-Corner      Frequency   Current     Amplitude   Start-up, code 0,       Icarus less
-            error       error       error       0.1 V, model / VCO      Verilator
-==========  ==========  ==========  ==========  ======================  ===========
-typical     0.064%      9.9%        7.5%        3.8 / 6.8 ns            0
-slow_cold   0.126%      9.5%        9.9%        7.8 / 15.6 ns           0
-slow_hot    0.203%      4.2%        5.5%        11.0 / 33.4 ns          0
-fast_cold   0.112%      9.2%        2.9%        1.9 / 2.5 ns            0
-fast_hot    0.114%      9.2%        3.4%        2.5 / 3.6 ns            0
-==========  ==========  ==========  ==========  ======================  ===========
+==========  =========  =======  ======  ========  ===========================
+Corner      Frequency  Current  Swing   Start-up  Code 3 at 1.0 V, model / VCO
+==========  =========  =======  ======  ========  ===========================
+typical     0.074%     0.82%    0.91%   9%        11.60 / 11.88 ns
+slow_cold   0.111%     3.14%    2.08%   88%       17.07 / 14.42 ns
+slow_hot    0.198%     1.34%    6.15%   60%       21.25 / 18.97 ns
+fast_cold   0.128%     1.41%    0.47%   6%        8.78 / 8.97 ns
+fast_hot    0.142%     0.32%    0.38%   14%       8.63 / 9.04 ns
+==========  =========  =======  ======  ========  ===========================
 
-Each error is the worst of the 20 points (every code at 0.1, 0.25, 0.55, 0.85 and 1.0 V), as a
-share of the transistor figure, from ``make curves``. The last column is the largest difference
-in frequency between the two simulators, which print the same nine digits.
-
-The frequency is the model's main figure and follows the transistors within the limit at every
-point. The current depends on the supply alone and reads up to 10% low in code 0. The amplitude
-reads up to 10% low at the bottom of the range. The start-up delay is calibrated in code 3 and
-reads early in code 0, by up to 22 ns at slow_hot, so a PLL start-up simulation should not take
-the model's delay as a bound.
+The start-up in code 0 at 0.1 V is where the model's start-up terms are fitted, so it agrees
+there by construction (34.03 against 34.02 ns at slow_hot). In the testbench of ``tests/model``,
+10,000 VTUNE updates take 2.0 to 2.3 s and 50,000 output edges 0.4 to 0.8 s in Icarus, and the
+tabulated C-V stays within 0.01% of the equations. In ``make curves``, which reruns the model
+bench at every corner and gives the same figures, Verilator and Icarus printed the same frequency
+at all 28 points of every corner.
 
 Plots
 -----
@@ -295,7 +290,7 @@ at 1.0 V (``make plots``, from the steady bench with VDD and VDDO moved together
 
 .. image:: plots/core_layout.png
 
-The drawn core, 89 x 36 um (``make plots``, from ``make layout``).
+The drawn core, 84 x 35 um (``make plots``, from ``make layout``).
 
 Layout
 ------
@@ -309,18 +304,18 @@ kit's DRC and LVS and simulates the extraction in one row on the block alone.
 ============  =====  ================  ==========================================  ==============  =========
 Block         DRC    LVS               Row on the block alone                      Worst           Area
 ============  =====  ================  ==========================================  ==============  =========
-vco_core      clean  match             core_swing, on the inductor and 480 fF,     1223 mVpp,      3190 um2
+vco_core      clean  match             core_swing, on the inductor and 480 fF,     1202 mVpp,      2912 um2
                                        at least 600 mVpp                           slow_hot
-vco_varactor  clean  match, kit deck   varactor_span, at least 44 fF               58.9 fF,        28739 um2
+vco_varactor  clean  match, kit deck   varactor_span, at least 44 fF               57.4 fF,        28739 um2
                                                                                    slow_hot
-vco_bank      clean  match             bank_step, 26 to 44 fF a LSB                28.6 fF,        3132 um2
+vco_bank      clean  match             bank_step, 26 to 44 fF a LSB                28.0 fF,        8139 um2
                                                                                    fast_cold
 ============  =====  ================  ==========================================  ==============  =========
 
-(``signoff run signoff/BLOCK.toml --release``, each SIGNOFF PASS.) Extraction adds 366 fF of
-wiring capacitance in the core, 186 fF in the varactor and 174 fF in the bank, counted to every
-node. The layout fault (one finger column of Mn1 drawn on tn, ``tests/faults/layout_finger_swap.patch``)
-is caught by LVS in the core's configuration.
+(The clean-clone CI run, ``signoff run signoff/BLOCK.toml``, each SIGNOFF PASS.) The layout fault
+(one finger column of Mn1 drawn on tn, ``tests/faults/layout_finger_swap.patch``) is caught by LVS
+in the core's configuration. The bank grew from 3132 to 8139 um2 with the plate bias, the hold
+capacitors and the input filters of its new bias.
 
 The project's own rule script (``make rules``, ``layout/rules.py``) measures two of the kit's
 rules on the three GDS, with KLayout's region operations:
@@ -334,12 +329,15 @@ vco_core      5.750 um, 6 areas     0.345 um                  no neighbour withi
                                                               6 um (M5.f) over the run; no TopMetal2
 vco_varactor  no N+ outside NWell   1.075 um                  no neighbour within 2.4 um (Mn.e) or
                                                               6 um (M5.f) over the run; no TopMetal2
-vco_bank      5.800 um, 5 areas     0.980 um                  no neighbour within 2.4 um (Mn.e); no
-                                                              line over 10 um; no TopMetal2
+vco_bank      13.874 um, 9 areas    1.230 um                  Metal3 0.270 um (M3.e, limit 0.24 um),
+                                                              the others no neighbour within 2.4 um;
+                                                              no line over 10 um but on Metal5; no
+                                                              TopMetal2
 ============  ====================  ========================  ==========================================
 
-No block has a line wider than 10 um on Metal1 to Metal4, so M1.f and M2.f to M4.f have nothing
-to judge, and no block uses TopMetal2, so its 5 um rule has nothing to judge either. The script
+(``make rules`` in the clean-clone CI run.) No block has a line wider than 10 um on Metal1 to
+Metal4, so M1.f and M2.f to M4.f have nothing to judge, and no block uses TopMetal2, so its 5 um
+rule has nothing to judge either. The script
 takes a run strictly above the threshold and a width strictly above it, as the kit deck does,
 measures LU.b as the true distance from every point of each N+ area (the kit deck checks whether
 each area touches the ties grown by 20 um), and judges TopMetal2's rule, a recommended one in the
@@ -348,8 +346,8 @@ kit, as a limit. Its known-answer cases on generated GDS run in CI (``tests/rule
 Release
 -------
 
-``signoff run signoff/NAME.toml --release`` was run once on each configuration, outside CI, on
-8 cores. Its last lines:
+The figures above come from the clean-clone run of ``.ci/run`` on 8 cores (38 min 58 s, 206
+passed, 0 failed). Its sign-off lines:
 
 =================================  ============================================================
 Configuration                      Last line
@@ -364,27 +362,30 @@ signoff/vco_bank.toml              SIGNOFF PASS vco_bank: 5 passed; not applicab
                                    rebuilt, goals, faults
 =================================  ============================================================
 
-In the vco run every binding and project row passed at every corner (16 of 16 spec items) and
+In the vco run every binding and project row passed at every corner (20 of 20 spec items) and
 both planted circuit faults were caught: the tank routing typed ten times too large by
-band_high (4.976 GHz at slow_hot, every corner outside), and B1 and B0 crossed at the bank by
-model_frequency (3.06 to 3.85%, every corner outside). The run took 58 min 31 s of wall time
-with seven cores, 273 core-minutes. The layout fault was caught by LVS in the core's run.
+oscillates_typical (4.742 GHz at typical), and B1 and B0 crossed at the bank by model_frequency
+(2.49 to 3.18%, every corner outside). The layout fault was caught by LVS in the core's run.
+``signoff run --release`` was not run on this version.
 
-Nothing of the specification is open. The items that stay open are figures of the plan, printed
-as stretch rows or recorded in the design notes, none of which is a limit of the specification:
+Nothing of the specification's present single-lane macro is open. The items that stay open are
+figures of the plan, printed as stretch rows or recorded in the design notes, the CI time, and the
+specification's later work:
 
-- plan_loop_gain: the start-up loop gain in code 0 at 0.1 V is 2.09 at slow_cold and 1.30 at
+- plan_loop_gain: the start-up loop gain in code 0 at 0.1 V is 1.95 at slow_cold and 1.22 at
   slow_hot against the plan's 2.5. Three attempts are recorded in the design notes, and 2.5 at
-  slow_hot needs about twice the core current. The start-up row itself is met with 65 ns to
+  slow_hot needs about twice the core current. The start-up row itself is met with 64.5 ns to
   spare.
-- plan_core_share: the core adds 135.8 fF to the tank at typical with its drawn wiring, against
-  the plan's 100 fF (96.9 fF on the schematic).
-- plan_gate_settling: the core gates' common mode settles with 6.3 ns at typical and 8.1 ns at
+- plan_core_share: the core adds 112.8 fF to the tank at typical with its drawn wiring, against
+  the plan's 100 fF.
+- plan_gate_settling: the core gates' common mode settles with 4.5 ns at typical and 5.7 ns at
   slow_hot through the replica node, against the plan's 5 ns.
-- plan_core_current: 2.06 mA at typical against the plan's 1.8 mA budget, under the
+- plan_gate_coupling: the core's coupling capacitors are 3.3 times the gate capacitance they
+  drive, against the plan's five, because 340 fF put the core over the oxide limit.
+- plan_core_current: 2.08 mA at typical against the plan's 1.8 mA budget, under the
   specification's 3.0 mA.
 - plan_tank_loading: everything on the tank but the inductor and the pairs loads it with about
   1.4 kohm at slow_hot, against the plan's 3 kohm floor.
-
-The model's current, swing and start-up delay are compared with the transistors and printed
-without a limit. Their errors are in the model section above.
+- ci_wall_time: 38 min 58 s against the specification's aim of 30 minutes.
+- DR36, shared_bias and second_lane: the shared constant-gm bias with its enable and the second
+  lane are not built yet.

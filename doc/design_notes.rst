@@ -116,12 +116,14 @@ hold the pair gates furthest beyond ct.
 ==========  =========================  =========================  =========================
 Group       fast_cold                  fast_hot                   slow_cold, 1.32 V, 30 samples
 ==========  =========================  =========================  =========================
-Core        1.169 V                    1.096 V                    STRESS_SC_CORE
-Bank        1.318 V                    1.317 V                    STRESS_SC_BANK
-Buffer      1.247 V                    1.171 V                    STRESS_SC_BUFFER
+Core        1.169 V                    1.096 V                    1.262 to 1.281 V
+Bank        1.318 V                    1.317 V                    1.318 V
+Buffer      1.247 V                    1.171 V                    1.216 to 1.224 V
 ==========  =========================  =========================  =========================
 
-(STRESS_SOURCE.) Three changes brought every group under the limit.
+(The clean-clone CI run, rows oxide_peak and oxide_peak_slow_mismatch.) In every run the worst
+device is the pass PMOS of the MSB cells, from gate to body, just after the change to code 0.
+Three changes brought every group under the limit.
 
 - The bank's off plates sat at VDD through 51 kohm and followed 76% of the tank swing against a
   gate at 0 V, so the off switches carried 1.85 V from gate to drain at fast_cold. Their plates
@@ -144,23 +146,25 @@ Start-up margin
 
 The plan asks for a small-signal loop gain of 2.5 in code 0 at 0.1 V at both slow corners. The
 bench ``loop_gain`` takes the pairs' negative conductance from each device's gm and its AC gate
-and source voltages, and the rest of the tank from Re(Y) of the whole circuit:
+and source voltages, and the rest of the tank from Re(Y) of the whole circuit, at the tank's
+resonance:
 
-===========  ==========  =============  =============
-Corner       Loop gain   G_core         G_tank
-===========  ==========  =============  =============
-slow_cold    2.33        4.57 mS        1.96 mS
-slow_hot     1.47        4.11 mS        2.80 mS
-typical      2.38        5.86 mS        2.46 mS
-===========  ==========  =============  =============
+===========  ==========  ==========  =============  =============
+Corner       View        Loop gain   G_core         G_tank
+===========  ==========  ==========  =============  =============
+slow_cold    schematic   1.98        4.22 mS        2.13 mS
+slow_hot     schematic   1.24        3.80 mS        3.06 mS
+slow_cold    drawn       1.95        4.11 mS        2.11 mS
+slow_hot     drawn       1.22        3.70 mS        3.03 mS
+===========  ==========  ==========  =============  =============
 
-(``sim loop_gain CORNER --schematic``, at 4.8 GHz.) At slow_hot the inductor alone is 2.2 mS at
-4.7 GHz and 85 C, and 2.5 would need about 7 mS from the pairs, or about twice the current.
-The drawn tank runs at 4.55 GHz there, where the inductor's parallel resistance is lower, and
-the loop gain falls to 2.09 at slow_cold and 1.30 at slow_hot (``sim loop_gain CORNER``). The oscillator still starts in 28 ns at
-slow_hot and 15 ns at slow_cold from the supply edge (``sim startup CORNER --schematic``), and
-every sample of the slow_cold set starts within 15.5 ns (``sim startup slow_cold --samples 30
---schematic``). The plan's 2.5 stays listed as unmet.
+(``make schematic`` and the clean-clone CI run, both at about 4.5 GHz.) At slow_hot the inductor
+alone is about 2.3 mS there at 85 C, and 2.5 would need about 7.5 mS from the pairs, or about
+twice the current. The loop gain fell from 2.33 and 1.47 on the first AC-coupled schematic, whose
+tank sat at 4.8 GHz, as the drawn blocks' capacitance moved the bands down and the coupling was
+cut from 340 to 220 fF for the oxide. The oscillator still starts in 35.5 ns at slow_hot from the
+supply edge, and every sample of the slow_cold set within 14.2 ns (clean-clone CI run). The
+plan's 2.5 stays listed as unmet.
 
 Bias time constants
 -------------------
@@ -177,13 +181,14 @@ Varactor gates                           3.39 kohm, 1.84 pF + 0.37 pF    7.5 ns 
 Core gates, differential                 9.8 kohm, 220 fF + 67 fF        2.8 ns     3.4 ns
 Core gates, common mode with replica     9.8 kohm + 2 x 2.9 kohm         4.5 ns     5.7 ns
 Buffer gates                             10 kohm, 250 fF + 34 fF         2.8 ns     3.4 ns
-Bank plates, off, through ct          39 kohm, about 200 fF            8 ns       9.8 ns
+Bank plates, off, through ct             39 kohm, about 200 fF           8 ns       9.8 ns
 =======================================  ==============================  =========  ==========
 
 The bank plates' figure at typical is read from their rise after a change to code 3 (the model
 bench's bank_delay run at typical), and scaled for slow_hot. The varactor gates, the bank plates,
-the buffer gates and the differential mode of the core gates meet the plan's 10 ns and 5 ns. The common mode of the core gates sees the replica's own 2.9 kohm (3.7 kohm at
-slow_hot) as well, and misses 5 ns at slow_hot. The coupling was cut from 340 to 220 fF for the
+the buffer gates and the differential mode of the core gates meet the plan's 10 ns and 5 ns.
+The common mode of the core gates sees the replica's own 2.9 kohm (3.7 kohm at slow_hot) as
+well, and misses 5 ns at slow_hot. The coupling was cut from 340 to 220 fF for the
 oxide (see Device stress), which shortened every core-gate constant by a third but left the
 common mode 0.7 ns over. The start-up rows, which that budget protects, pass at both slow
 corners, and the miss is listed.
@@ -309,8 +314,9 @@ Buffer
 ------
 
 The buffer devices are 13 um at 0.2 um, half the core NMOS, with one square of rppd in each
-source. They draw 0.75 mA at typical against the core's 2.08 mA and give at least 637 mVpp at the
-divider input (slow_hot, ``sim output slow_hot --schematic``).
+source. Their gates are AC-coupled from the tank through 250 fF and biased on ct through
+10 kohm (see Device stress). They draw 0.69 mA at typical against the core's 2.08 mA and give at
+least 515 mVpp at the divider input (slow_hot), both from the clean-clone CI run.
 
 Real-number model
 -----------------
@@ -377,9 +383,39 @@ constant fails ``envelope_fast`` and ``envelope_slow``, and doubling the model's
 or its start-up time constant (2 R C written as 4 R C) fails 5 and 6 known-answer checks of the
 testbench with ``flat.params``.
 
-Results of the model bench at every corner (MODEL_SOURCE):
+Results of the model bench at every corner, in the clean-clone CI run (worst point of 30 for
+frequency, current and swing, and the start-up error over its tolerance, 20% or 3 ns):
 
-MODEL_TABLE
+==========  =========  =======  ======  ========  ===============  ===============  ==========
+Corner      Frequency  Current  Swing   Start-up  Code 0 at 0.1 V  Code 3 at 1.0 V  Bank delay
+                                                  model / VCO      model / VCO
+==========  =========  =======  ======  ========  ===============  ===============  ==========
+typical     0.074%     0.82%    0.91%   9%        7.50 / 7.50 ns   11.60 / 11.88    11.6 ns
+slow_cold   0.111%     3.14%    2.08%   88%       13.39 / 13.39    17.07 / 14.42    17.1 ns
+slow_hot    0.198%     1.34%    6.15%   60%       34.03 / 34.02    21.25 / 18.97    15.8 ns
+fast_cold   0.128%     1.41%    0.47%   6%        2.93 / 2.93      8.78 / 8.97      8.8 ns
+fast_hot    0.142%     0.32%    0.38%   14%       4.48 / 4.48      8.63 / 9.04      8.6 ns
+==========  =========  =======  ======  ========  ===============  ===============  ==========
+
+The code-0 start-up is where G and tau_b are fitted, so it agrees by construction, and the code-3
+start-up is the prediction that the row checks. At slow_cold the model's code-3 start-up is the
+bank delay itself, 17.07 ns, because the VCO has grown in code 0 by then, while the transistors
+reach 90% at 14.42 ns. The delay is timed in the bank-alone run from a pin edge with the supply
+up, and in the power-up run the bank changes about 2.65 ns sooner. That is the largest start-up
+error, 88% of its tolerance.
+
+Extraction and mismatch
+-----------------------
+
+The project's own extraction merges each device's fingers, and first wrote them as the finger's
+width with M=8, so that the eight copies shared one mismatch draw while the schematic's w=26u ng=8
+draws once for the whole width. It now writes the total width and the finger count (w=26u ng=8),
+with the junction areas and perimeters summed, so that the drawn 30-sample sets draw as the
+schematic does. The three 30-sample rows moved between the clean-clone CI runs before and after:
+startup_mismatch from 16.2 ns (sample 3) to 14.2 ns (sample 17), startup_final_swing_mismatch from
+1680 to 1643 mVpp (sample 8 to sample 30) and amplitude_imbalance from 0.267% to 0.222% (sample 13
+in both). The same runs also carry the new bank, the 220 fF coupling and the AC-coupled buffer, so
+the moves are not the extraction's alone.
 
 Crossings
 ---------
@@ -505,10 +541,15 @@ Loop gain of 2.5 at slow_hot (a plan figure without a row):
 2. AC-coupled core, 13 and 25 um pairs: 0.8 to 1.1 with 52 and 15 kohm replica feeds.
 3. 26 and 40 um pairs, wider pseudo-resistances, more replica current: 1.47 on the schematic.
 
+The figure now stands at 1.24 on the schematic and 1.22 drawn, after the coupling was cut for the
+oxide and the drawn blocks moved the bands down.
+
 Crossings record
 ----------------
 
 ``make crossings`` on the drawn blocks, every bench run once (``build/crossings/CORNER/BENCH.log``).
+This record predates the new bank, the 220 fF coupling and the AC-coupled buffer, and was not
+rerun for this version; the stress bench has joined the target since.
 No block stopped working and no row was missed. The closest figures are band_low at ss with the
 fast passives (4.749 GHz, 1% inside the limit), band_high at ff with the slow passives
 (5.240 GHz, 0.8% inside), and the oxide peak at ss, 1.32 V and -40 C (1.308 V, 12 mV inside),

@@ -274,7 +274,8 @@ shared bias and stands open in ``signoff/pending`` until that bias is built.
      - A second oxide row at slow_cold with the supplies at 1.32 V and 30 samples, start-up
        included; core coupling cut from 340 to 220 fF, so the gates take 0.77 of the swing
      - oxide_peak_slow_mismatch
-     - @@DR30
+     - Met: 1.318 V in every sample of 30 at slow_cold with the supplies at 1.32 V, the core's
+       worst 1.262 to 1.281 V (CI, oxide_peak_slow_mismatch)
    * - DR31
      - The steady bench had no settle check, and no bench read the bank's plates.
      - high
@@ -294,7 +295,9 @@ shared bias and stands open in ``signoff/pending`` until that bias is built.
        swing gain fitted in code 3 and code 0; known-answer tests on flat tables and on a
        synthetic envelope
      - model_current, model_amplitude and model_startup at every corner; tests/model
-     - @@DR32
+     - Met at every corner: current within 3.14%, swing within 6.15% and start-up within 88% of
+       its tolerance (slow_cold), frequency within 0.198% (CI); a doubled slope or time constant
+       fails ``fit_test.tcl`` or the testbench's known answers on a scratch copy
    * - DR33
      - Known misses were matched by name, so a listed case hid any failure of its check, and the
        cases used an 8 to 12 ps grid against the benches' 2 ps.
@@ -320,7 +323,9 @@ shared bias and stands open in ``signoff/pending`` until that bias is built.
      - The model bench stops at its first point over the limit and runs a code-1 point first; the
        Verilator build moves to ``make curves``; the wire-load fault aims at oscillates_typical
      - the wall time that ``.ci/run`` prints
-     - @@DR35
+     - 38 min 58 s on 8 cores in the clean-clone run (206 passed), over the 30-minute aim; the
+       sign-off runs now start before the test scripts and run beside them, and the miss is
+       listed in ``signoff/pending``
    * - DR36
      - The pseudo-resistances save 19% of the core current at typical against 52% published,
        and the current follows the rails.
@@ -345,4 +350,92 @@ shared bias and stands open in ``signoff/pending`` until that bias is built.
      - Growth rate 1/tau = (G R(f) - 1)/(2 R(f) C) with G fitted once; start-up runs in both codes
        stay in CI
      - model_startup at every corner
-     - @@DR41
+     - Met: model_startup 6% to 88% of its tolerance over the five corners (CI); the code-0
+       start-up fits G and tau_b, and the code-3 start-up is the prediction
+
+The shared bias was then planned, and its chosen reference was reviewed before it was built, with
+only the specification and the plan: a constant-gm reference with K = 4 (4u/2u and 16u/2u NMOS,
+8u/2u PMOS mirror, about 9 kohm of rppd), a sensed start-up device, clamps for power-down, and for
+each lane a PMOS mirror into its NMOS replica and an NMOS mirror from its PMOS replica behind
+series enable switches. The review built it from that description on scratch decks. Its
+findings are DR43 to DR48. None is built yet, and each stands open with the shared bias in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 23 20 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result now
+   * - DR43
+     - The reference current is 11.2, 15.9, 15.9, 15.4 and 22.4 uA at slow_cold, slow_hot,
+       typical, fast_cold and fast_hot, 1.40 times slow_hot at fast_hot, most of it from 1/R^2 at
+       the fast resistor corner. Mirrors set for 29 and 31.5 uA at slow_hot give typical the
+       currents that drew 1.79 mA with ideal sources, against 1.6 mA, and fast_hot about 3 mA,
+       against 2.0 mA.
+     - high
+     - A reference whose resistor corner cancels (rppd with rhigh or rsil) or a current held flat
+       by a limiter; the budgets rechecked on a whole-VCO run, with the loop gain at slow_hot
+     - core current and pushing budget rows of the shared bias
+     - Open, not built
+   * - DR44
+     - The reference reaches 90% of its current 9.4 to 23.2 ns after a 100 ps supply edge and
+       9.9 to 24.4 ns after an EN edge. Until then the pairs are off and the tank decays with about
+       0.7 ns, so the 1 mV seed is gone (about 1e-18 V after 24 ns) and a symmetric deck starts at
+       a random time or never.
+     - high
+     - The start-up benches apply the seed when the replica currents reach 90%, or hold a small
+       DC differential seed from before the edge, and time from the edge
+     - startup, startup_mismatch and the enable start-up row
+     - Open, not built
+   * - DR45
+     - The start-up device's gate node is pulled to -0.45 V by the channel charge of the weak
+       pull-up when EN rises, while its drain is still clamped near VDD: 1.75 V from gate to drain
+       at fast_cold, 1.61 to 1.65 V at the fast corners from the supply edge with EN high. A
+       delayed reset release and a series PMOS in the pull-up both failed (1.40 to 1.86 V).
+     - high
+     - sg13_hv_nmos for the start-up device and its reset, checked to turn on at slow, 1.08 V, or
+       the reset held until the pull-up's channel has formed
+     - the oxide rows with the EN edges and the supply edge as named cases
+     - Open, not built
+   * - DR46
+     - Each lane's enable switch swings its mirror's drain from rail to rail, which couples into
+       the shared gate lines: lane B's enable moved lane A's pair gates by +23 mV and -28 mV at
+       typical, about 17 MHz at 0.7 MHz/mV, against the 2 MHz of lane_enable_shift. 2 pF on the
+       gate lines halved it and slowed the enable start at slow_hot from 24 to 67 ns.
+     - high
+     - Current steering: a disabled lane's mirror output goes to a dummy diode of the replica's
+       size, which left 0.2 mV, at about 60 uA per disabled lane while the other runs
+     - lane_enable_shift
+     - Open, not built
+   * - DR47
+     - With every EN low the reference draws 0.34 uA at fast_hot, 0.31 uA of it through the
+       16u/2u device, and each buffer NMOS leaks about 0.16 uA, so two lanes reach about 0.95 uA
+       before the cores and banks against the 1 uA limit.
+     - medium
+     - An NMOS switch in the source leg of the 16u/2u device (36 nA), and the buffer's leakage cut
+       by its length or a switch
+     - the disabled-current row
+     - Open, not built
+   * - DR48
+     - With its start-up device removed the reference still starts from leakage at fast_hot and
+       typical (750 and 564 ns), and only slow_cold stays at zero, so the planted fault is caught
+       there alone unless the row has a time limit. The textbook gm = 2/R (1 - 1/sqrt(K)) is off:
+       about 9 kohm gives 15.9 uA at typical, not 10 uA.
+     - low
+     - A time limit on the bias start-up row, the fault shown at slow_cold, and the resistor sized
+       by simulation
+     - the bias start-up row and its planted fault
+     - Open, not built
+
+The review found no fault in the reference's headroom (the 16u/2u device keeps 45 mV over its
+saturation voltage at slow_hot, the tightest), in its leaving the zero state at every corner from
+the supply edge, the 1 us ramp and an EN edge, in the start-up device turning off (0.4 nA, 21 nA
+at fast_hot), in the mismatch (sigma 1.5% on the reference and 1.6 to 2.2% on the mirror outputs
+at typical), in the mirrors' compliance against the replica voltages (3.3 to 4.5% loss at the slow
+corners) and in the arithmetic of the lane spur measurement. It did not run the whole VCO with the
+reference, size the decoupling, time the two-lane runs or take mismatch at slow_cold.

@@ -80,7 +80,7 @@ foreach corner $corners {
     close $handle
 
     set line "$corner:"
-    foreach name {freq_error_pct current_error_pct amplitude_error_pct startup_error_ns simulator_difference_pct settle_mv} {
+    foreach name {freq_error_pct current_error_pct amplitude_error_pct startup_error_pct settle_mv} {
         if {[dict exists $figures $name]} {
             append line " $name=[dict get $figures $name]"
         } else {

@@ -62,88 +62,90 @@ The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-The drawn figures are the signed-off ones. They come from `signoff run signoff/vco.toml
---release`, which makes the same checks as CI, with the core, varactor and bank extracted.
+The drawn figures are the signed-off ones. They come from the clean-clone CI run of `.ci/run`
+(`signoff run signoff/vco.toml`, SIGNOFF PASS), with the core, varactor and bank extracted.
 Signoff words the whole-VCO rows "met on the schematic", because the top level, the buffer and
 the inductor stay schematic; the core, varactor and bank in those runs are their extraction (the
 run folders' cells.spice show it). The schematic column is `make schematic`, every block from its
-schematic without the mismatch sets. The fixed bank capacitor was cut from 123 to 55 fF for the
-75 fF that the drawn blocks add, so the schematic runs about 8% high and misses
-oscillates_typical and band_low. The model column is the real-number model at each corner's
-parameters at the row's own setting (`make curves`). The datasheet gives the margins and the
-runs behind each figure.
+schematic with 126 fF on each tank node for the drawn blocks' tank wiring
+(`benches/tank_wiring_schematic.spice`), without the mismatch sets. The datasheet gives the
+margins and the runs behind each figure, and the design notes the model's figures at every corner.
 
-| Row | Limit | Schematic | Drawn | Model | Where (drawn) | Status |
-|---|---|---|---|---|---|---|
-| oscillates_typical | 4.8 to 5.2 GHz | 5.481 GHz | 5.054 GHz | 5.053 GHz | typical | met |
-| divider_swing | at least 200 mVpp | 712 mVpp | 616 mVpp | | slow_hot | met |
-| startup | at most 100 ns | 22.2 ns | 34.9 ns | 11.0 ns | slow_hot | met |
-| startup_mismatch | at most 100 ns, 30 samples | not rerun | 16.2 ns | | slow_cold, sample 3 | met |
-| band_low | at most 4.8 GHz | 4.941 GHz | 4.675 GHz | 4.680 GHz | fast_hot | met |
-| band_high | at least 5.2 GHz | 5.924 GHz | 5.340 GHz | 5.337 GHz | slow_cold | met |
-| band_overlap | at least 20% | 31.6% | 38.0% | 37.7% | slow_hot | met |
-| swing_slow | at least 600 mVpp | 1355 mVpp | 1186 mVpp | 1253 mVpp | slow_hot | met |
-| core_current | at most 3.0 mA | 2.02 mA | 2.06 mA | 1.85 mA | typical | met |
-| amplitude_imbalance | at most 5%, 30 samples | not rerun | 0.267% | | typical, sample 13 | met |
-| supply_pushing | at most 300 MHz/V | 163.0 MHz/V | 128.7 MHz/V | | typical | met |
-| model_frequency | at most 1% | | 0.203% | | slow_hot | met |
-| phase_noise (stretch, estimate) | -105 dBc/Hz | -112.8 dBc/Hz | -114.0 dBc/Hz | | typical | met |
-| startup_final_swing (project) | at least 600 mVpp | 1344 mVpp | 1175 mVpp | | slow_hot | met |
-| startup_final_swing_mismatch (project) | at least 600 mVpp, 30 samples | not rerun | 1680 mVpp | | slow_cold, sample 8 | met |
-| oxide_peak (project) | at most 1.32 V | 1.262 V | 1.218 V | | fast_cold | met |
-| varactor_span (project) | at least 44 fF | 61.3 fF | 58.9 fF | | slow_hot | met |
+| Row | Limit | Schematic | Drawn | Where (drawn) | Status |
+|---|---|---|---|---|---|
+| oscillates_typical | 4.8 to 5.2 GHz | 5.062 GHz | 5.056 GHz | typical | met |
+| divider_swing | at least 200 mVpp | 528 mVpp, slow_hot | 515 mVpp | slow_hot | met |
+| startup | at most 100 ns | 31.9 ns, slow_hot | 35.5 ns | slow_hot | met |
+| startup_mismatch | at most 100 ns, 30 samples | not run | 14.2 ns | slow_cold, sample 17 | met |
+| band_low | at most 4.8 GHz | 4.656 GHz, fast_hot | 4.698 GHz | fast_hot | met |
+| band_high | at least 5.2 GHz | 5.372 GHz, slow_cold | 5.320 GHz | slow_cold | met |
+| band_overlap | at least 20% | 36.9%, slow_hot | 39.2% | slow_hot | met |
+| swing_slow | at least 600 mVpp | 1099 mVpp, slow_hot | 1076 mVpp | slow_hot | met |
+| core_current | at most 3.0 mA | 2.10 mA | 2.08 mA | typical | met |
+| amplitude_imbalance | at most 5%, 30 samples | not run | 0.222% | typical, sample 13 | met |
+| supply_pushing | at most 300 MHz/V | 119.7 MHz/V | 116.1 MHz/V | typical | met |
+| model_frequency | at most 1% | | 0.198% | slow_hot | met |
+| phase_noise (stretch, estimate) | -105 dBc/Hz | -111.8 dBc/Hz | -112.0 dBc/Hz | typical | met |
+| startup_final_swing (project) | at least 600 mVpp | 1084 mVpp, slow_hot | 1059 mVpp | slow_hot | met |
+| startup_final_swing_mismatch (project) | at least 600 mVpp, 30 samples | not run | 1643 mVpp | slow_cold, sample 30 | met |
+| model_current (project) | at most 5% | | 3.14% | slow_cold | met |
+| model_amplitude (project) | at most 10% | | 6.15% | slow_hot | met |
+| model_startup (project) | at most 100% of 20% or 3 ns | | 88% | slow_cold | met |
+| oxide_peak (project) | at most 1.32 V | 1.318 V, fast_cold | 1.318 V | fast_cold | met |
+| oxide_peak_slow_mismatch (project) | at most 1.32 V, 30 samples | not run | 1.318 V | slow_cold at 1.32 V, sample 16 | met |
+| varactor_span (project) | at least 44 fF | 61.3 fF, slow_hot | 57.4 fF | slow_hot | met |
 
-The model's start-up delay is calibrated in code 3 and reads early in code 0, by up to 22 ns at
-slow_hot, and its current and swing read up to 10% low. Its frequency, the figure that the
-model_frequency row judges, is within 0.21% at every point and corner.
-
-The project adds rows of its own: the final swing of every start-up run is at least 600 mVpp,
-the varactor span seen by the tank is at least 44 fF, and the largest Vgs, Vgd or gate-to-body
-voltage of any core device (oxide_peak) is at most 1.32 V at the fast corners in code 3 at 1.0 V.
-Each drawn block also has a configuration of its own (signoff/vco_core.toml, vco_varactor.toml,
-vco_bank.toml): zero DRC errors, an LVS match and one row on the extracted block alone at
-typical, slow_hot and fast_cold.
+The project adds rows of its own: the final swing of every start-up run is at least 600 mVpp, the
+varactor span seen by the tank is at least 44 fF, the model's current, swing and start-up delay
+follow the transistors, and the largest Vgs, Vgd or gate-to-body voltage of any sg13_lv device of
+the macro is at most 1.32 V, from the supply edge through two band-code changes in code 3 at
+1.0 V, at the fast corners and over 30 samples at slow silicon, 1.32 V and -40 C. The oxide rows
+sit 2 mV inside the limit, where the worst device is a bank pass PMOS with its gate on VSS and its
+body on VDD, the supply itself. Each drawn block also has a configuration of its own
+(signoff/vco_core.toml, vco_varactor.toml, vco_bank.toml): zero DRC errors, an LVS match and one
+row on the extracted block alone at typical, slow_hot and fast_cold.
 
 | Configuration | DRC | LVS | Row | Worst | Area |
 |---|---|---|---|---|---|
-| vco_core | clean | match | core_swing, the core on the inductor and 480 fF, at least 600 mVpp | 1223 mVpp at slow_hot | 3190 um2 |
-| vco_varactor | clean | match (kit deck) | varactor_span, at least 44 fF | 58.9 fF at slow_hot | 28739 um2 |
-| vco_bank | clean | match | bank_step, 26 to 44 fF a LSB | 28.6 fF at fast_cold | 3132 um2 |
+| vco_core | clean | match | core_swing, the core on the inductor and 480 fF, at least 600 mVpp | 1202 mVpp at slow_hot | 2912 um2 |
+| vco_varactor | clean | match (kit deck) | varactor_span, at least 44 fF | 57.4 fF at slow_hot | 28739 um2 |
+| vco_bank | clean | match | bank_step, 26 to 44 fF a LSB | 28.0 fF at fast_cold | 8139 um2 |
 
 Three faults are planted, each a patch applied to a copy: one finger column of Mn1 drawn on tn
 (tests/faults/layout_finger_swap.patch, caught by LVS in signoff/vco_core.toml), the tank
 routing typed as 150 fF instead of 15 fF (tests/faults/wire_load_tenfold.patch, caught by
-oscillates_typical in signoff/vco.toml, the shortest row that sees it), and B1 and B0 crossed at
-the bank's instance
-(tests/faults/band_code_swap.patch, caught by model_frequency in signoff/vco.toml).
+oscillates_typical in signoff/vco.toml, the shortest row that sees it, at 4.742 GHz), and B1 and
+B0 crossed at the bank's instance (tests/faults/band_code_swap.patch, caught by model_frequency in
+signoff/vco.toml, 2.49 to 3.18% at the five corners).
 
-The project's rule script (`make rules`) measures LU.b and the wide-line spacing on the three
-GDS: the farthest N+ point from a substrate tie is 5.8 um (limit 20 um), and the least space
-beside a wide Metal1 line is 0.345 um (limit 0.22 um), in the core. No block has a neighbour
-within ten times the space beside a wide line on Metal2 to Metal5, and none uses TopMetal2.
+The project's rule script (`make rules`, run in CI) measures LU.b and the wide-line spacing on the
+three GDS: the farthest N+ point from a substrate tie is 5.75 um in the core and 13.87 um in the
+bank (limit 20 um), and the varactor has no N+ outside its well. The least space beside a wide
+Metal1 line is 0.345 um in the core (limit 0.22 um), and beside a wide Metal3 line 0.270 um in the
+bank (limit 0.24 um). No block has a line wider than 10 um on Metal1 to Metal4, and none uses
+TopMetal2.
 
 Figures printed beside the rows, without limits of their own:
 
 | Figure | Plan | Schematic | Drawn | Run |
 |---|---|---|---|---|
-| loop gain, code 0 at 0.1 V | at least 2.5 | 2.33 slow_cold, 1.47 slow_hot | 2.09 slow_cold, 1.30 slow_hot | sim loop_gain CORNER |
-| core share of the tank | at most 100 fF | 97 fF | 136 fF | sim core_share typical |
-| pseudo-resistance drops, slow_cold | at most 60 mV | 53 and 47 mV | 53 and 47 mV | sim steady slow_cold |
-| pseudo-resistance drops, typical | | 39 and 46 mV | 39 and 46 mV | sim steady typical |
-| gate bias beyond ct, slow_cold | | 242 and 110 mV | 242 and 110 mV | sim steady slow_cold |
-| buffer current, typical | at most half the core's | 0.77 mA | 0.74 mA | sim output typical |
-| swing at 1.15 and 1.25 V | | 2068 and 2324 mVpp | 1985 and 2245 mVpp | sim pushing typical |
+| loop gain, code 0 at 0.1 V | at least 2.5 | 1.98 slow_cold, 1.24 slow_hot | 1.95 slow_cold, 1.22 slow_hot | loop_gain at slow_cold and slow_hot |
+| core share of the tank | at most 100 fF | 91.3 fF | 112.8 fF | core_share at typical |
+| pseudo-resistance drops, slow_cold | at most 60 mV each | | 53 and 47 mV | steady at slow_cold |
+| pseudo-resistance drops, typical | | | 39 and 46 mV | steady at typical |
+| gate bias beyond ct, slow_cold | | | 242 and 110 mV | steady at slow_cold |
+| buffer current, typical | at most half the core's | | 0.69 mA | output at typical |
+| swing at 1.15 and 1.25 V | | | 1949 and 2211 mVpp | pushing at typical |
 
-`sim BENCH CORNER` is `signoff sim signoff/vco.toml BENCH --corner CORNER --samples 0`, and the
-schematic column is the same run in `make schematic`. The operating-point figures are the same in
-both views, because only capacitance is extracted.
+The drawn column of this table is from the same clean-clone CI run. The operating-point figures
+are the same in both views, because only capacitance is extracted.
 
 Every row that is missed stands in `signoff/pending` with its reason, and so does every figure
 of the plan that is not reached. The specification's later work, a bias shared by lanes with an
-enable and a second lane with the lane coupling checks, is listed there too and not built yet. The design notes in
-`doc/design_notes.rst` give the sizing, the budgets as built, the attempts on missed figures
-and each design failure, and `doc/design_review.rst` the review findings with the run that
-covers each.
+enable and a second lane with the lane coupling checks, is listed there too and not built yet.
+The design notes in `doc/design_notes.rst` give the sizing, the budgets as built, the attempts on
+missed figures and each design failure, and `doc/design_review.rst` the review findings with the
+run that covers each.
 
 ## Plots
 
@@ -172,7 +174,7 @@ against the supply from 1.08 to 1.32 V, with VDDO moved with VDD, at every corne
 
 ![Core layout](doc/plots/core_layout.png)
 
-`doc/plots/core_layout.png`: the drawn core, 89 x 36 um, from `make layout`. The coupling
+`doc/plots/core_layout.png`: the drawn core, 84 x 35 um, from `make layout`. The coupling
 capacitors sit in the four corners, the ABBA rows of the pairs in the middle with the
 pseudo-resistances on either side, the NMOS below and the PMOS above.
 
@@ -206,11 +208,13 @@ schematic` every bench with every block from its schematic, `make curves` the mo
 corner and its plot, `make plots` the other plots, and `make characterise` the device and block
 sweeps under `benches/characterise/`.
 
-CI runs `bash .ci/run`, which calls `make test` and prints its own wall time: 50 min 44 s on 8
-cores in the last clean-clone run of `.ci/run` (173 passed, 7 failed of which 7 are listed known
-misses, SIGNOFF PASS for all four configurations). That is over the 30-minute aim and within the
-120-minute limit. Half of the vco run is its fault runs, in which the model bench runs again at
-every corner with a share of the cores. On a 2-core machine CI would take over two hours.
+CI runs `bash .ci/run`, which calls `make test` and prints its own wall time: 38 min 58 s on 8
+cores in the last clean-clone run (206 passed, 0 failed, SIGNOFF PASS for all four
+configurations). The sign-off runs start first and the test scripts run beside them. The whole-VCO
+run takes 34 minutes of simulation on every core (the model bench at five corners, the three
+30-sample sets and the oxide mismatch set) and its two fault runs about 4 minutes. That is over
+the 30-minute aim, and the miss is listed in `signoff/pending`. On a 2-core machine CI would take
+over two hours.
 
 ## Layout of the repository
 
