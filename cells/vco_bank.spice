@@ -17,7 +17,8 @@ Xtrim0 gate0 ct vss rppd w=0.5u l=12u b=7
 * An off cell's plates are held at ct, the middle of their swing, through an 8u transmission gate,
 * which conducts at mid-supply on either half. An on cell's plates sit at 30 to 45 mV, set by the
 * 51 kohm lift against the 1u/1u pull-down, so the on switch's gate to channel stays under the
-* limit on the ripple's troughs.
+* limit on the ripple's troughs. The pass devices are 8u because 2u left the off plates unsettled
+* within a frequency run.
 Xpass0_n ct bit0 plate_bias0 vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 Xpass0_p ct gate0 plate_bias0 vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 Xpull0 plate_bias0 gate0 vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -38,7 +39,7 @@ Xpull1 plate_bias1 gate1 vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p p
 Xlift1 ct plate_bias1 vss rppd w=0.5u l=5.58u b=7
 
 * UNIT CELLS
-* To scale the LSB step to S fF, multiply the cap_cmim w and the switch finger width by S/30,
+* To scale the LSB step to S fF at typical, drawn, multiply the cap_cmim w and the switch finger width by S/32,
 * then recompute as, ad, ps and pd. The cap_cmim l, finger count and bias resistors stay.
 * Switch diffusions: 5 fingers of 8.27u, odd so both plates get one end (0.34u) and two shared (0.38u) diffusions.
 

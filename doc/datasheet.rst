@@ -13,7 +13,7 @@ divider. The tank inductor is a lumped 2 nH centre-tapped model and is not part 
 The macro contains no synthesised logic. The band code reaches the bank switches through an RC
 filter and a transistor-level inverter for each bit inside vco_bank, so there is no logic bench,
 no OpenROAD flow and no logic fault. A new band code takes effect about 12 ns after the pins at
-typical and 16 ns at slow_hot (the model bench's bank_delay run), and at power-up the bank holds
+typical and 16 ns at slow_hot (the model bench's bank_delay run, extracted bank), and at power-up the bank holds
 code 0 for that long.
 
 Pins

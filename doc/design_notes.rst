@@ -273,7 +273,7 @@ and that node is what sets the switch's stress.
   otherwise see across its oxide at 1.32 V.
 
 The filter and the hold capacitor make the bank slow: the MSB switch gate crosses half the supply
-11.6 ns after the pin does at typical (model bench, bank_delay run), and the plates take another 10 to
+11.6 ns after the pin does at typical (model bench, bank_delay run on the extracted bank), and the plates take another 10 to
 15 ns to reach their new level. At power-up every cell is on (code 0) until the filters charge, so
 the VCO starts in code 0 and moves to its code when the bank does. The band code is a static
 setting of the PLL's calibration, and the model holds the same delay.

@@ -248,6 +248,9 @@ module vco_model_tb;
   real direct_hz;
   real worst;
   logic unknown_probe;
+  real sweep[5] = '{1.08, 1.14, 1.2, 1.26, 1.32};
+  real last_current;
+  real last_swing;
 
   task known_answers;
     // Below the start level the core draws its DC current and never starts
@@ -400,7 +403,28 @@ module vco_model_tb;
       $display("unknown band code not run: this simulator has two-state logic only");
     end
 
+    // SUPPLY SWEEP
+    // Running, the current and the swing rise with the supply over its range
+    last_current = 0.0;
+    last_swing = 0.0;
+    foreach (sweep[i]) begin
+      vdd = sweep[i];
+      #1;
+      $display("vdd %0.2f core_current_a %.6e amplitude_vpp %.6e", vdd, core_current, amplitude);
+      if (!(core_current > last_current))
+        fail($sformatf("current %g A at %0.2f V does not rise above %g A", core_current, vdd,
+                       last_current));
+      if (!(amplitude > last_swing))
+        fail($sformatf("swing %g Vpp at %0.2f V does not rise above %g Vpp", amplitude, vdd,
+                       last_swing));
+      last_current = core_current;
+      last_swing = amplitude;
+    end
+
     // SUPPLY DOWN
+    vdd = 0.5;
+    #1;
+    expect_down("after the supply fell to 0.5 V, under the start level");
     vdd = 0.0;
     #1;
     expect_down("after the supply fell to 0 V");
