@@ -208,7 +208,7 @@ schematic` every bench with every block from its schematic, `make curves` the mo
 corner and its plot, `make plots` the other plots, and `make characterise` the device and block
 sweeps under `benches/characterise/`.
 
-CI runs `bash .ci/run`, which calls `make test` and prints its own wall time: 38 min 58 s on 8
+CI runs `bash .ci/run`, which calls `make test` and prints its own wall time: 37 min 37 s on 8
 cores in the last clean-clone run (206 passed, 0 failed, SIGNOFF PASS for all four
 configurations). The sign-off runs start first and the test scripts run beside them. The whole-VCO
 run takes 34 minutes of simulation on every core (the model bench at five corners, the three
