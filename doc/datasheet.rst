@@ -12,9 +12,10 @@ divider. The tank inductor is a lumped 2 nH centre-tapped model and is not part 
 
 The macro contains no synthesised logic. The band code reaches the bank switches through an RC
 filter and a transistor-level inverter for each bit inside vco_bank, so there is no logic bench,
-no OpenROAD flow and no logic fault. A new band code takes effect about 12 ns after the pins at
-typical and 16 ns at slow_hot (the model bench's bank_delay run, extracted bank), and at power-up the bank holds
-code 0 for that long.
+no OpenROAD flow and no logic fault. A step up in band code takes effect about 12 ns after the
+pins at typical and 16 ns at slow_hot (the model bench's bank_delay run, code 0 to code 3,
+extracted bank). A step down, which turns cells on, takes longer, and no run of the project times
+it. At power-up the bank holds code 0 for about that long, since leaving code 0 is a step up.
 
 Pins
 ----
@@ -246,8 +247,10 @@ READY           logic out  asserted once the start-up delay has passed
 ==============  =========  =====================================================
 
 The model runs in Icarus (``iverilog -g2012``) and in Verilator (``--binary --timing``). A band
-code takes effect after the bank's own delay (``bank_delay_s``), and at power-up the model holds
-code 0 for that long, as the bank does. VTUNE outside 0.1 to 1.0 V, VDD under 1.08 V and a loop
+code takes effect after one delay, ``bank_delay_s``, which is the bank's delay for a step up in
+code (the bank_delay run, code 0 to code 3), and at power-up the model holds code 0 for that long,
+as the bank does. A step down in code takes longer in the bank, and the model's single
+``bank_delay_s`` does not show that. VTUNE outside 0.1 to 1.0 V, VDD under 1.08 V and a loop
 gain at or under one each give a warning. Against the extracted VCO at every corner, in the
 clean-clone CI run (worst of 30 points for frequency, current and swing; start-up error over its
 tolerance of 20% or 3 ns, in code 0 at 0.1 V and code 3 at 1.0 V):

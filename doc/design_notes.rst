@@ -272,11 +272,13 @@ and that node is what sets the switch's stress.
   drives the pin kicks it about 3.4 mV past its rail at each edge, which the bank's inverter would
   otherwise see across its oxide at 1.32 V.
 
-The filter and the hold capacitor make the bank slow: the MSB switch gate crosses half the supply
-11.6 ns after the pin does at typical (model bench, bank_delay run on the extracted bank), and the plates take another 10 to
-15 ns to reach their new level. At power-up every cell is on (code 0) until the filters charge, so
-the VCO starts in code 0 and moves to its code when the bank does. The band code is a static
-setting of the PLL's calibration, and the model holds the same delay.
+The filter and the hold capacitor make the bank slow. On a step up in code, from code 0 to code 3
+with every cell turning off, the MSB switch gate crosses half the supply 11.6 ns after the pin
+does at typical (model bench, bank_delay run on the extracted bank), and the plates take another
+10 to 15 ns to reach their new level. A step down, which turns cells on, takes longer, and no run
+of the project times it. At power-up every cell is on (code 0) until the filters charge, so the
+VCO starts in code 0 and moves to its code when the bank does. The band code is a static setting
+of the PLL's calibration, and the model holds the step-up delay for a change in either direction.
 
 The bank draws about 24 uA from VDD through the two trim resistors in every code, and 12 and
 25 uA more through the lift resistors of an on LSB and MSB (from the element values).

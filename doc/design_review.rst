@@ -352,6 +352,12 @@ shared bias and stands open in ``signoff/pending`` until that bias is built.
      - model_startup at every corner
      - Met: model_startup 6% to 88% of its tolerance over the five corners (CI); the code-0
        start-up fits G and tau_b, and the code-3 start-up is the prediction
+   * - DR58
+     - The datasheet gave the step-up bank delay for any code change, but a step down is slower.
+     - low
+     - Stated for a step up only
+     - bank_delay run, code 0 to 3
+     - Documents narrowed, step down not timed
 
 The shared bias was then planned, and its chosen reference was reviewed before it was built, with
 only the specification and the plan: a constant-gm reference with K = 4 (4u/2u and 16u/2u NMOS,
