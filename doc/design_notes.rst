@@ -274,9 +274,9 @@ and that node is what sets the switch's stress.
 
 The filter and the hold capacitor make the bank slow. On a step up in code, from code 0 to code 3
 with every cell turning off, the MSB switch gate crosses half the supply 11.6 ns after the pin
-does at typical (model bench, bank_delay run on the extracted bank), and the plates take another
-10 to 15 ns to reach their new level. A step down, which turns cells on, takes longer, and no run
-of the project times it. At power-up every cell is on (code 0) until the filters charge, so the
+does at typical (model bench, bank_delay run on the extracted bank), and the plates reach their
+new level later still. A step down, which turns cells on, takes longer, and no run of the project
+times it. At power-up every cell is on (code 0) until the filters charge, so the
 VCO starts in code 0 and moves to its code when the bank does. The band code is a static setting
 of the PLL's calibration, and the model holds the step-up delay for a change in either direction.
 
