@@ -311,13 +311,13 @@ vco_core      clean  match             core_swing, on the inductor and 480 fF,  
                                        at least 600 mVpp                           slow_hot
 vco_varactor  clean  match, kit deck   varactor_span, at least 44 fF               57.4 fF,        28739 um2
                                                                                    slow_hot
-vco_bank      clean  match             bank_step, 26 to 44 fF a LSB                28.0 fF,        8139 um2
+vco_bank      clean  match             bank_step, 26 to 44 fF a LSB                28.0 fF,        8153 um2
                                                                                    fast_cold
 ============  =====  ================  ==========================================  ==============  =========
 
 (The clean-clone CI run, ``signoff run signoff/BLOCK.toml``, each SIGNOFF PASS.) The layout fault
 (one finger column of Mn1 drawn on tn, ``tests/faults/layout_finger_swap.patch``) is caught by LVS
-in the core's configuration. The bank grew from 3132 to 8139 um2 with the plate bias, the hold
+in the core's configuration. The bank grew from 3132 to 8153 um2 with the plate bias, the hold
 capacitors and the input filters of its new bias.
 
 The project's own rule script (``make rules``, ``layout/rules.py``) measures two of the kit's
@@ -328,23 +328,29 @@ Block         LU.b, largest         Metal1 beside lines over  Metal2 to Metal5 a
               distance to a tie     0.3 um (M1.e), least
               (limit 20 um)         space (limit 0.22 um)
 ============  ====================  ========================  ==========================================
-vco_core      5.750 um, 6 areas     0.345 um                  no neighbour within 2.4 um (Mn.e) or
+vco_core      5.750 um, 6 areas     0.345 um                  Metal3 0.400 um, Metal4 2.130 um (Mn.e),
+                                                              Metal5 1.800 um (M5.e and M5.f), Metal2
+                                                              no neighbour within 2.4 um; no TopMetal2
+vco_varactor  no N+ outside NWell   0.290 um                  no neighbour within 2.4 um (Mn.e) or
                                                               6 um (M5.f) over the run; no TopMetal2
-vco_varactor  no N+ outside NWell   1.075 um                  no neighbour within 2.4 um (Mn.e) or
-                                                              6 um (M5.f) over the run; no TopMetal2
-vco_bank      13.874 um, 9 areas    1.230 um                  Metal3 0.270 um (M3.e, limit 0.24 um),
-                                                              the others no neighbour within 2.4 um;
-                                                              no line over 10 um but on Metal5; no
-                                                              TopMetal2
+vco_bank      13.874 um, 9 areas    1.230 um                  Metal3 0.270 um, Metal4 0.600 um (Mn.e),
+                                                              Metal5 0.620 um (M5.e and M5.f), Metal2
+                                                              no neighbour within 2.4 um; no TopMetal2
 ============  ====================  ========================  ==========================================
 
 (``make rules`` in the clean-clone CI run.) No block has a line wider than 10 um on Metal1 to
 Metal4, so M1.f and M2.f to M4.f have nothing to judge, and no block uses TopMetal2, so its 5 um
-rule has nothing to judge either. The script
-takes a run strictly above the threshold and a width strictly above it, as the kit deck does,
-measures LU.b as the true distance from every point of each N+ area (the kit deck checks whether
-each area touches the ties grown by 20 um), and judges TopMetal2's rule, a recommended one in the
-kit, as a limit. Its known-answer cases on generated GDS run in CI (``tests/rules/run_tests.py``).
+rule has nothing to judge either. The script takes a run strictly above the threshold and a width
+strictly above it, as the kit deck does, and judges a wide line against every neighbour facing
+it, a wide one too, with KLayout's shielding off. The kit deck's check is shielded, so a wide
+line's own edge hides a wide neighbour from it: its metaln table passes two 12 um Metal5 lines
+0.595 um apart, the script's case ``metal5_f_twin_under`` (``run_drc.py --table=metaln`` on that
+case's GDS, outside CI). Where two wide lines face each other,
+as the bank's two hold plates do over 29.5 um, the script's figure is the one that judges M5.f.
+The script measures LU.b as the true distance from every point of each N+ area (the kit deck
+checks whether each area touches the ties grown by 20 um), and judges TopMetal2's rule, a
+recommended one in the kit, as a limit. Its known-answer cases on generated GDS run in CI
+(``tests/rules/run_tests.py``).
 
 Release
 -------

@@ -102,7 +102,9 @@ def latchup(layout, top):
 
 # WIDE-LINE SPACING
 # Wide parts are found by shrinking and regrowing by half the width, as in the kit. The search
-# reaches ten times the space so that the figure is printed even where it passes.
+# reaches ten times the space so that the figure is printed even where it passes. Shielding is
+# off: a wide part's edge lies on its own line's edge, and with shielding on, that edge hides a
+# wide neighbour from the wide part, so two wide lines facing each other would never be judged.
 def spacing(layout, top, layer, width, run, space):
     dbu = layout.dbu
     metal = shapes(layout, top, METALS[layer]).merged()
@@ -112,7 +114,7 @@ def spacing(layout, top, layer, width, run, space):
     if wide.is_empty():
         return None, 0
     pairs = metal.separation_check(wide, round(10 * space / dbu), metrics=db.Metrics.Projection,
-                                   min_projection=round(run / dbu) + 1)
+                                   min_projection=round(run / dbu) + 1, shielded=False)
     distances = [pair.distance() for pair in pairs.each()]
     return (min(distances) * dbu if distances else math.inf), wide.count()
 

@@ -50,7 +50,7 @@ set control_resistors {
 }
 set input_u 6.0
 set input_y -66.5
-set hold_u 15.0
+set hold_u 15.05          ;# the two hold plates, 29.48 um wide on Metal5, 0.62 um apart (M5.f 0.6)
 set hold_y -88.5
 set hold_riser_u 27.0
 

@@ -97,6 +97,20 @@ for layer, threshold in [("metal1", 0.3), ("metal2", 0.39)]:
     pair(f"{layer}_f_run_over", layer, VERY_WIDE, 0.595, 1, run=10.01)
     pair(f"{layer}_f_run_under", layer, VERY_WIDE, 0.595, 0, run=9.99, result="clear")
 
+# Two wide lines facing each other, each wider than the rule's width, over the rule's run
+def twin(name, layer, rule, gap, status):
+    label, width, run = rule
+    write(name, [(METALS[layer], 0, 0, width, run + 4),
+                 (METALS[layer], width + gap, 2, 2 * width + gap, 2 + run)])
+    expect(name, status, {f"{layer}_{label}_space_min_um": round(gap, 3)})
+
+
+for layer in ["metal1", "metal2", "metal3", "metal4", "metal5"]:
+    twin(f"{layer}_f_twin_at", layer, VERY_WIDE, 0.6, 0)
+    twin(f"{layer}_f_twin_under", layer, VERY_WIDE, 0.595, 1)
+twin("metal5_e_twin_under", "metal5", WIDE, 0.235, 1)
+twin("topmetal2_twin_under", "topmetal2", TOP, 4.995, 1)
+
 pair("topmetal2_space_at", "topmetal2", TOP, 5.0, 0)
 pair("topmetal2_space_under", "topmetal2", TOP, 4.995, 1)
 pair("topmetal2_width_over", "topmetal2", TOP, 4.995, 1, width=5.01)

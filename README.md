@@ -109,7 +109,7 @@ row on the extracted block alone at typical, slow_hot and fast_cold.
 |---|---|---|---|---|---|
 | vco_core | clean | match | core_swing, the core on the inductor and 480 fF, at least 600 mVpp | 1202 mVpp at slow_hot | 2912 um2 |
 | vco_varactor | clean | match (kit deck) | varactor_span, at least 44 fF | 57.4 fF at slow_hot | 28739 um2 |
-| vco_bank | clean | match | bank_step, 26 to 44 fF a LSB | 28.0 fF at fast_cold | 8139 um2 |
+| vco_bank | clean | match | bank_step, 26 to 44 fF a LSB | 28.0 fF at fast_cold | 8153 um2 |
 
 Three faults are planted, each a patch applied to a copy: one finger column of Mn1 drawn on tn
 (tests/faults/layout_finger_swap.patch, caught by LVS in signoff/vco_core.toml), the tank
@@ -121,8 +121,11 @@ signoff/vco.toml, 2.49 to 3.18% at the five corners).
 The project's rule script (`make rules`, run in CI) measures LU.b and the wide-line spacing on the
 three GDS: the farthest N+ point from a substrate tie is 5.75 um in the core and 13.87 um in the
 bank (limit 20 um), and the varactor has no N+ outside its well. The least space beside a wide
-Metal1 line is 0.345 um in the core (limit 0.22 um), and beside a wide Metal3 line 0.270 um in the
-bank (limit 0.24 um). No block has a line wider than 10 um on Metal1 to Metal4, and none uses
+Metal1 line is 0.345 um in the core and 0.290 um in the varactor (limit 0.22 um), and beside a
+wide Metal3 line 0.270 um in the bank (limit 0.24 um). Beside a Metal5 line wider than 10 um
+(M5.f, limit 0.6 um) the least space is 1.800 um in the core and 0.620 um in the bank, between its
+two hold plates; the script judges two wide lines facing each other, which the kit deck's shielded
+check does not judge. No block has a line wider than 10 um on Metal1 to Metal4, and none uses
 TopMetal2.
 
 Figures printed beside the rows, without limits of their own:
