@@ -355,7 +355,7 @@ recommended one in the kit, as a limit. Its known-answer cases on generated GDS 
 Release
 -------
 
-The figures above come from the clean-clone run of ``.ci/run`` on 8 cores (37 min 37 s, 206
+The figures above come from the clean-clone run of ``.ci/run`` on 8 cores (62 min 1 s, 218
 passed, 0 failed). Its sign-off lines:
 
 =================================  ============================================================
@@ -395,6 +395,6 @@ specification's later work:
   specification's 3.0 mA.
 - plan_tank_loading: everything on the tank but the inductor and the pairs loads it with about
   1.4 kohm at slow_hot, against the plan's 3 kohm floor.
-- ci_wall_time: 37 min 37 s against the specification's aim of 30 minutes.
+- ci_wall_time: 62 min 1 s against the specification's aim of 30 minutes.
 - DR36, shared_bias and second_lane: the shared constant-gm bias with its enable and the second
   lane are not built yet.
