@@ -341,16 +341,15 @@ vco_bank      13.874 um, 9 areas    1.230 um                  Metal3 0.270 um, M
 (``make rules`` in the clean-clone CI run.) No block has a line wider than 10 um on Metal1 to
 Metal4, so M1.f and M2.f to M4.f have nothing to judge, and no block uses TopMetal2, so its 5 um
 rule has nothing to judge either. The script takes a run strictly above the threshold and a width
-strictly above it, as the kit deck does, and judges a wide line against every neighbour facing
-it, a wide one too, with KLayout's shielding off. The kit deck's check is shielded, so a wide
-line's own edge hides a wide neighbour from it: its metaln table passes two 12 um Metal5 lines
-0.595 um apart, the script's case ``metal5_f_twin_under`` (``run_drc.py --table=metaln`` on that
-case's GDS, outside CI). Where two wide lines face each other,
-as the bank's two hold plates do over 29.5 um, the script's figure is the one that judges M5.f.
-The script measures LU.b as the true distance from every point of each N+ area (the kit deck
-checks whether each area touches the ties grown by 20 um), and judges TopMetal2's rule, a
-recommended one in the kit, as a limit. Its known-answer cases on generated GDS run in CI
-(``tests/rules/run_tests.py``).
+strictly above it, as the kit deck does, and judges a wide line against every neighbour facing it,
+a wide one too, with KLayout's shielding off. The kit deck's check is shielded, so a wide line's
+own edge hides a wide neighbour from it: its metaln table passes two 12 um Metal5 lines 0.595 um
+apart, the script's case ``metal5_f_twin_under`` (``run_drc.py --table=metaln`` on that case's GDS,
+outside CI). Where two wide lines face each other, as the bank's two hold plates do over 29.5 um,
+the script's figure is the one that judges M5.f. The script measures LU.b as the true distance from
+every point of each N+ area (the kit deck checks whether each area touches the ties grown by 20
+um), and judges TopMetal2's rule, a recommended one in the kit, as a limit. Its known-answer cases
+on generated GDS run in CI (``tests/rules/run_tests.py``).
 
 Release
 -------
