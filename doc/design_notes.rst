@@ -528,9 +528,9 @@ Design failures
 - **Hold plates under M5.f.** The two bits' hold capacitors face each other across the centre
   line with Metal5 bottom plates 29.48 um wide, and stood 0.52 um apart over a 29.48 um run,
   under M5.f's 0.6 um. The kit deck's check is shielded, as the rule script's was, and a shielded
-  check does not judge two wide lines facing each other. Fix: the hold capacitors 15.05 um off the centre line,
-  0.62 um apart (``make rules``), and the rule script's spacing check unshielded, with known-answer
-  cases of two wide lines on each metal.
+  check does not judge two wide lines facing each other. Fix: the hold capacitors 15.05 um off the
+  centre line, 0.62 um apart (``make rules``), and the rule script's spacing check unshielded,
+  with known-answer cases of two wide lines on Metal1 to Metal5 and TopMetal2.
 
 Attempts on missed limits
 -------------------------
