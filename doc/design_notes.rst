@@ -531,6 +531,13 @@ Design failures
   check does not judge two wide lines facing each other. Fix: the hold capacitors 15.05 um off the
   centre line, 0.62 um apart (``make rules``), and the rule script's spacing check unshielded,
   with known-answer cases of two wide lines on Metal1 to Metal5 and TopMetal2.
+- **Model build over 15 minutes in Verilator.** The swing average looped over a fixed array of
+  64 angles. Verilator unrolled that loop, and the eight iterations of the operating point, inside
+  every inlined call, and wrote 154 MB of C++ for the testbench and 70 MB for the comparison top.
+  The testbench took 578 s to build alone (the build command of ``tests/model`` run by hand), and
+  over 900 s beside the sign-off runs in CI, where ``tests/model`` stops a build. Fix: the angle
+  tables are sized at time 0 and the average loops to their size, which leaves 8.0 and 4.1 MB of
+  C++, built alone in 57 and 38 s.
 
 Attempts on missed limits
 -------------------------

@@ -192,8 +192,10 @@ module vco_model #(
   int grid_tunes;
   real grid_value[];
   bit grid_known[];
-  real cosines[THETA_STEPS];
-  real weights[THETA_STEPS];
+  // Sized at time 0, and the average loops to their size: with a constant bound Verilator
+  // unrolls that loop inside every inlined call and writes about 150 MB of C++
+  real cosines[];
+  real weights[];
 
   // PARAMETER FILE
   function automatic int name_index(input string name);
@@ -353,6 +355,8 @@ module vco_model #(
 
   task automatic prepare_table;
     real theta;
+    cosines = new[THETA_STEPS];
+    weights = new[THETA_STEPS];
     for (int k = 0; k < THETA_STEPS; k++) begin
       theta = (k + 0.5) * 2.0 * PI / THETA_STEPS;
       cosines[k] = $cos(theta);
@@ -426,7 +430,7 @@ module vco_model #(
   function automatic real varactor_average(input real tune, input real swing);
     real gate = gate_share(tune) * swing / 4.0;
     real sum = 0.0;
-    for (int k = 0; k < THETA_STEPS; k++)
+    for (int k = 0; k < cosines.size(); k++)
       sum += weights[k] * small_signal_capacitance(tune - gate * cosines[k]);
     return sum / THETA_STEPS;
   endfunction
