@@ -266,11 +266,11 @@ fast_hot    0.142%     0.32%    0.38%   14%       8.63 / 9.04 ns
 ==========  =========  =======  ======  ========  ===========================
 
 The start-up in code 0 at 0.1 V is where the model's start-up terms are fitted, so it agrees
-there by construction (34.03 against 34.02 ns at slow_hot). In the testbench of ``tests/model``,
-10,000 VTUNE updates take 2.0 to 2.3 s and 50,000 output edges 0.4 to 0.8 s in Icarus, and the
-tabulated C-V stays within 0.01% of the equations. In ``make curves``, which reruns the model
-bench at every corner and gives the same figures, Verilator and Icarus printed the same frequency
-at all 28 points of every corner.
+there by construction (34.03 against 34.02 ns at slow_hot). In the benchmark of ``tests/model``
+in Icarus, in the clean-clone CI run, 10,000 VTUNE updates took 4.5 s and 50,000 output edges
+0.7 s, and the tabulated C-V stays within 0.01% of the equations. The Verilator step of ``make
+curves`` (``tests/model/simulators.tcl``), run on that run's model bench results, printed the
+same frequency as Icarus at all 28 points of every corner.
 
 Plots
 -----
@@ -354,7 +354,7 @@ on generated GDS run in CI (``tests/rules/run_tests.py``).
 Release
 -------
 
-The figures above come from the clean-clone run of ``.ci/run`` on 8 cores (62 min 1 s, 218
+The figures above come from the clean-clone run of ``.ci/run`` on 8 cores (58 min 44 s, 218
 passed, 0 failed). Its sign-off lines:
 
 =================================  ============================================================
@@ -394,6 +394,6 @@ specification's later work:
   specification's 3.0 mA.
 - plan_tank_loading: everything on the tank but the inductor and the pairs loads it with about
   1.4 kohm at slow_hot, against the plan's 3 kohm floor.
-- ci_wall_time: 62 min 1 s against the specification's aim of 30 minutes.
+- ci_wall_time: 58 min 44 s against the specification's aim of 30 minutes.
 - DR36, shared_bias and second_lane: the shared constant-gm bias with its enable and the second
   lane are not built yet.

@@ -342,10 +342,11 @@ Real-number model
 
 f and A depend on each other through R(f), so the model iterates until the frequency moves by less
 than 1e-10. The swing-averaged C-V is tabulated on a grid of 10 mV in VTUNE and 20 mVpp in swing,
-each node worked out the first time it is needed, so that a VTUNE update costs a look-up. The
-benchmark in ``tests/model`` runs 10,000 VTUNE updates in 2.30 s and 50,000 output edges in
-0.75 s in Icarus, against 51 s for the updates without the table, and the table stays within
-0.01% of the equations over the tuning range.
+each node worked out the first time it is needed, so that a VTUNE update costs a look-up. In
+the benchmark of ``tests/model`` in Icarus an update evaluates the C-V 2.3 times with the table
+and 307 times without it. In the clean-clone CI run 10,000 updates took 4.5 s, about 67 s without
+the table, and 50,000 output edges 0.7 s. The table stays within 0.01% of the equations over the
+tuning range.
 
 Start-up is timed from the later of the supply passing the level where the loop gain reaches one
 and the band code becoming known. An unknown code holds READY low and the clocks unknown, and a

@@ -323,7 +323,7 @@ shared bias and stands open in ``signoff/pending`` until that bias is built.
      - The model bench stops at its first point over the limit and runs a code-1 point first; the
        Verilator build moves to ``make curves``; the wire-load fault aims at oscillates_typical
      - the wall time that ``.ci/run`` prints
-     - 62 min 1 s on 8 cores in the clean-clone run (218 passed), over the 30-minute aim; the
+     - 58 min 44 s on 8 cores in the clean-clone run (218 passed), over the 30-minute aim; the
        sign-off runs now start before the test scripts and run beside them, and the miss is
        listed in ``signoff/pending``
    * - DR36

@@ -211,11 +211,11 @@ schematic` every bench with every block from its schematic, `make curves` the mo
 corner and its plot, `make plots` the other plots, and `make characterise` the device and block
 sweeps under `benches/characterise/`.
 
-CI runs `bash .ci/run`, which calls `make test` and prints its own wall time: 62 min 1 s on 8
+CI runs `bash .ci/run`, which calls `make test` and prints its own wall time: 58 min 44 s on 8
 cores in the last clean-clone run (218 passed, 0 failed, SIGNOFF PASS for all four
 configurations). The sign-off runs start first and the test scripts run beside them. In that run
-the whole-VCO rows took 54 minutes of simulation on every core (the model bench at five corners,
-the three 30-sample sets and the oxide mismatch set) and its two fault runs 8 minutes. That is over
+the whole-VCO rows took 52 minutes of simulation on every core (the model bench at five corners,
+the three 30-sample sets and the oxide mismatch set) and its two fault runs 7 minutes. That is over
 the 30-minute aim, and the miss is listed in `signoff/pending`. On a 2-core machine CI would take
 over two hours.
 
